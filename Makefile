@@ -8,7 +8,7 @@ BUILD := build
 CELLS := lynsa_clktree lynsa_predrv lynsa_core lynsa_tune lynsa_pkdet lynsa_cmp
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists decoder test clean
+.PHONY: all netlists decoder test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists decoder
@@ -22,5 +22,39 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD)/cells $< > $(BUILD)/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
 
+# Unit tests of the measurement code, then every configuration, then the open list
+test: unit signoff
+
+unit:
+	python3 -m unittest discover -s tests
+
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
 clean:
 	rm -rf $(BUILD)
+
+# Decoder images for d_cosim
+DECODER_RTL := rtl/lynsa_decoder.sv
+DECODER_TB := $(BUILD)/tb
+DECODER_IVERILOG := iverilog -g2012 -Wall
+
+decoder: $(DECODER_TB)/lynsa_decoder.vvp $(DECODER_TB)/staircase.vvp $(DECODER_TB)/chip.vvp
+
+$(DECODER_TB)/lynsa_decoder.vvp: $(DECODER_RTL)
+	@mkdir -p $(DECODER_TB)
+	$(DECODER_IVERILOG) -s lynsa_decoder -o $@ $^
+
+$(DECODER_TB)/staircase.vvp: $(DECODER_RTL) tb/lynsa_player.sv
+	@mkdir -p $(DECODER_TB)
+	$(DECODER_IVERILOG) -DPLAY_STAIRCASE -s lynsa_player -o $@ $^
+
+$(DECODER_TB)/chip.vvp: $(DECODER_RTL) tb/lynsa_player.sv
+	@mkdir -p $(DECODER_TB)
+	$(DECODER_IVERILOG) -DPLAY_CHIP -s lynsa_player -o $@ $^
