@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 save out en16 en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0 hi16 hi15 hi14 hi13 hi12 hi11 hi10 hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 vdrv
 tran 1p 4.1667e-08 0 5p
-rusage totcputime
+rusage
 wrdata chip.txt v(out) v(en16) v(en15) v(en14) v(en13) v(en12) v(en11) v(en10) v(en9) v(en8) v(en7) v(en6) v(en5) v(en4) v(en3) v(en2) v(en1) v(en0) v(hi16) v(hi15) v(hi14) v(hi13) v(hi12) v(hi11) v(hi10) v(hi9) v(hi8) v(hi7) v(hi6) v(hi5) v(hi4) v(hi3) v(hi2) v(hi1) v(hi0) v(vdrv)
 .endc
 .end

@@ -10,18 +10,22 @@ rclock clock_source cmpck 100
 vpattern pattern 0 pwl(0 2m 0.95n 2m 0.97n -2m 1.783n -2m 1.803n -2m 2.617n -2m 2.637n 2m)
 + 3.45n 2m 3.47n 2m 4.283n 2m 4.303n 2m 5.117n 2m 5.136n -2m 5.95n -2m 5.97n 2m 6.783n 2m 6.803n -2m 7.616n -2m 7.636n -2m
 
-* PKO from 20 kohm onto the detector's hold capacitor, at both ends of its range
+* PKO from the bleed resistance onto the detector's hold capacitor and its 4 fF wiring
+* estimate, at both ends of its range. The detector's junctions are left out, so the
+* kickback is read on less capacitance than the detector gives it.
 vpko_low pko_low_source 0 0.25
-rpko_low pko_low_source pko_low 20k
-xhold_low pko_low 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=1
+rpko_low pko_low_source pko_low 71k
+xhold_low pko_low 0 sky130_fd_pr__cap_mim_m3_1 W=1.75 L=1.75 m=1
+cwire_low pko_low 0 4f
 vthr_low thr_low_source pattern 0.25
 rthr_low thr_low_source thr_low 1k
 xcmp_low pko_low thr_low cmpck cmpo_low vdrv 0 lynsa_cmp
 cload_low cmpo_low 0 10f
 
 vpko_high pko_high_source 0 0.5
-rpko_high pko_high_source pko_high 20k
-xhold_high pko_high 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 m=1
+rpko_high pko_high_source pko_high 71k
+xhold_high pko_high 0 sky130_fd_pr__cap_mim_m3_1 W=1.75 L=1.75 m=1
+cwire_high pko_high 0 4f
 vthr_high thr_high_source pattern 0.5
 rthr_high thr_high_source thr_high 1k
 xcmp_high pko_high thr_high cmpck cmpo_high vdrv 0 lynsa_cmp

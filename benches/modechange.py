@@ -1,4 +1,4 @@
-"""Runt pulses and VDD2-to-VDD charge of one unit across its EN and HI changes."""
+"""Runt plate pulses and VDD2-to-VDD charge of one unit across its EN and HI changes."""
 
 import os
 import sys
@@ -7,7 +7,13 @@ import numpy
 
 COLUMNS = ["time", "vdd", "vdd2", "vdrv", "enable_source", "high_source", "xcore.p[0]", "gn", "gp", "gv",
            "vvdd#branch", "vvdd2#branch"]
+CHANGES = 12
 SETTLE_S = 0.8e-9
+
+# A pull-up counts as on once its gate is this far past its off level. The runt count takes a
+# full threshold; the charge takes a looser margin so that weak overlap is not missed.
+RUNT_MARGIN_V = 0.45
+CHARGE_MARGIN_V = 0.3
 
 
 class MeasureError(Exception):
@@ -18,7 +24,7 @@ def load(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
     try:
         with open(path) as handle:
-            names = [name.strip("\"") for name in handle.readline().split()]
+            names = [name.strip('"') for name in handle.readline().split()]
             rows = numpy.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
@@ -46,51 +52,68 @@ def crossings(time, values, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def pull_ups(gp, gv, vdd2, vdrv):
-    """Where each pull-up conducts: the pfet a threshold below VDD2, the nfet a threshold above ground."""
-    return gp < 0.75 * vdd2, gv > 0.25 * vdrv
+def pull_ups(gp, gv, vdd2, margin):
+    """Where each pull-up conducts: the pfet gate below VDD2, the nfet gate above ground, by margin."""
+    return gp < vdd2 - margin, gv > margin
 
 
-def runts(time, plate, gp, gv, vdd, vdd2, vdrv, start=0.0):
-    """Plate pulses that stop between 10% and 90% of the rail they aim at or that use both pull-ups,
+def pulses(time, plate, vdd, start):
+    """Finished plate pulses above 10% of VDD that begin after start, as (first, last) indices."""
+    return [(first, last) for first, last in intervals(plate > 0.1 * vdd)
+            if time[first] >= start and last < len(time) - 1]
+
+
+def runts(time, plate, gp, gv, vdd, vdd2, start=0.0):
+    """Pulses that stop between 10% and 90% of the rail they aim at or that use both pull-ups,
     and any stretch with both pull-ups on outside a pulse."""
-    high_on, mid_on = pull_ups(gp, gv, vdd2, vdrv)
-    pulse = plate > 0.1 * vdd
+    high_on, mid_on = pull_ups(gp, gv, vdd2, RUNT_MARGIN_V)
     count = 0
-    for first, last in intervals(pulse):
-        if time[first] < start or last == len(time) - 1:
-            continue
+    for first, last in pulses(time, plate, vdd, start):
         high, mid = high_on[first:last + 1].any(), mid_on[first:last + 1].any()
         aim = vdd2 if high and not mid else vdd
         if (high and mid) or 0.1 * aim < plate[first:last + 1].max() < 0.9 * aim:
             count += 1
+    inside = plate > 0.1 * vdd
     for first, last in intervals(high_on & mid_on):
-        if time[first] >= start and not pulse[first:last + 1].any():
+        if time[first] >= start and not inside[first:last + 1].any():
             count += 1
     return count
 
 
-def shoot_charge(time, delivered_vdd2, absorbed_vdd, changes):
-    """Largest charge, over the windows between changes, that leaves VDD2 while VDD takes charge in."""
-    overlap = numpy.clip(numpy.minimum(delivered_vdd2, absorbed_vdd), 0, None)
-    cumulative = numpy.concatenate(([0.0], numpy.cumsum((overlap[1:] + overlap[:-1]) / 2 * numpy.diff(time))))
+def shoot_charge(time, plate, gp, gv, delivered_vdd2, absorbed_vdd, vdd, vdd2, changes):
+    """Largest charge, over the windows between changes, carried from VDD2 into VDD.
+
+    While both pull-ups conduct it is the current that leaves VDD2 and enters VDD at once. In a pulse
+    that used both pull-ups one after the other it is what VDD takes in while its pull-up conducts.
+    Elsewhere the same currents only carry the plate's coupling to the off devices, which is normal
+    switching and not counted."""
+    high_on, mid_on = pull_ups(gp, gv, vdd2, CHARGE_MARGIN_V)
+    both = high_on & mid_on
+    mixed = numpy.zeros_like(both)
+    for first, last in pulses(time, plate, vdd, time[0]):
+        if high_on[first:last + 1].any() and mid_on[first:last + 1].any():
+            mixed[first:last + 1] = True
+    taken = numpy.clip(absorbed_vdd, 0, None)
+    current = numpy.where(both, numpy.minimum(numpy.clip(delivered_vdd2, 0, None), taken), 0.0)
+    current += numpy.where(mixed & mid_on & ~both, taken, 0.0)
+    cumulative = numpy.concatenate(([0.0], numpy.cumsum((current[1:] + current[:-1]) / 2 * numpy.diff(time))))
     bounds = list(changes) + [time[-1]]
-    worst = 0.0
-    for begin, end in zip(bounds[:-1], bounds[1:]):
-        worst = max(worst, numpy.interp(end, time, cumulative) - numpy.interp(begin, time, cumulative))
-    return worst
+    return max(numpy.interp(end, time, cumulative) - numpy.interp(begin, time, cumulative)
+               for begin, end in zip(bounds[:-1], bounds[1:]))
 
 
 def measure(columns):
     time = columns["time"]
     vdd, vdd2, vdrv = (float(numpy.median(columns[name])) for name in ("vdd", "vdd2", "vdrv"))
-    changes = numpy.sort(numpy.concatenate([crossings(time, columns[name], vdrv / 2)
-                                            for name in ("enable_source", "high_source")]))
-    if len(changes) < 12:
-        raise MeasureError(f"expected 12 or more EN and HI changes, found {len(changes)}")
-    count = runts(time, columns["xcore.p[0]"], columns["gp"], columns["gv"], vdd, vdd2, vdrv, SETTLE_S)
-    charge = shoot_charge(time, -columns["vvdd2#branch"], columns["vvdd#branch"], changes)
-    return {"runts": count, "shoot_fc": charge * 1e15, "changes": len(changes)}
+    changes = numpy.unique(numpy.concatenate([crossings(time, columns[name], vdrv / 2)
+                                              for name in ("enable_source", "high_source")]))
+    if len(changes) < CHANGES:
+        raise MeasureError(f"expected {CHANGES} EN and HI changes, found {len(changes)}")
+    plate, gp, gv = columns["xcore.p[0]"], columns["gp"], columns["gv"]
+    count = runts(time, plate, gp, gv, vdd, vdd2, SETTLE_S)
+    charge = shoot_charge(time, plate, gp, gv, -columns["vvdd2#branch"], columns["vvdd#branch"],
+                          vdd, vdd2, changes)
+    return {"runts": count, "shoot_fc": charge * 1e15}
 
 
 def main():

@@ -8,13 +8,13 @@ C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=CKIN}
 C {devices/opin.sym} -200 40 0 0 {name=p2 lab=CK[16:0]}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=VDRV}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=VSS}
-T {Trunk driver: 150 fF of leaves and spine at fanout 4, 40 fF seen through the 100 ohm source} 0 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 0 0 0 {name=MTRUNKP L=0.15 W=14 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Trunk driver 28/14 um: 210 fF of leaves and spine at fanout 4, and 55 fF for the clock source to drive.} 0 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 0 0 0 {name=MTRUNKP L=0.15 W=28 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 30 0 0 {name=l1 sig_type=std_logic lab=trunk}
 C {devices/lab_pin.sym} 60 -30 0 0 {name=l2 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=CKIN}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=VDRV}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MTRUNKN L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MTRUNKN L=0.15 W=14 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=trunk}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=CKIN}
@@ -23,13 +23,13 @@ C {devices/capa.sym} 360 0 0 0 {name=CWTRUNK value=40f m=1}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l9 sig_type=std_logic lab=trunk}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {Spine across the array: 300 um of metal 2 estimated at 40 fF.} 0 40 0 0 0.25 0.25 {}
-T {Leaves, one a unit: 15 fF branch plus 13 fF of predriver clock input at fanout 4} 0 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 160 0 0 {name=MLEAFP[16:0] L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {One leaf a unit, all alike, 5/2.5 um: 15 fF of branch and 25 fF of predriver clock input at fanout 4.} 0 100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 160 0 0 {name=MLEAFP[16:0] L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 190 0 0 {name=l11 sig_type=std_logic lab=CK[16:0]}
 C {devices/lab_pin.sym} 60 130 0 0 {name=l12 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l13 sig_type=std_logic lab=trunk}
 C {devices/lab_pin.sym} 60 160 0 0 {name=l14 sig_type=std_logic lab=VDRV}
-C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=MLEAFN[16:0] L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=MLEAFN[16:0] L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l15 sig_type=std_logic lab=CK[16:0]}
 C {devices/lab_pin.sym} 220 190 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l17 sig_type=std_logic lab=trunk}
