@@ -26,11 +26,12 @@ WINDOW = 2             # cycles in the power and phase windows
 DETECTOR_RESET_END = 1
 FIRST_STROBE = 7
 STROBE_CYCLES = 2
-FIRST_CODE_STROBES = 10
-LATER_STROBES = 2
+FIRST_CODE_STROBES = 6
+LATER_STROBES = 1
+MORE_STROBES = 4
 
 # Tester threshold ladder
-THRESHOLD_FLOOR = 0.33
+THRESHOLD_FLOOR = 0.36
 THRESHOLD_STEP = 0.010
 
 FULL_CODE = 126
@@ -51,6 +52,7 @@ class Corner:
         except (KeyError, ValueError) as error:
             raise measure.MeasureError(f"signoff environment incomplete: {error}")
         self.seed = environment.get("SIGNOFF_SEED", "")
+        self.cycles = 0
 
 
 def code_bits(code):
@@ -174,7 +176,8 @@ quit 0
 
 
 def simulate(corner, name, code, trim, strobes=0, first_step=0):
-    cycles = SETTLED + WINDOW if not strobes else FIRST_STROBE + STROBE_CYCLES * strobes + 1
+    cycles = SETTLED + WINDOW if not strobes else FIRST_STROBE + STROBE_CYCLES * strobes
+    corner.cycles += cycles
     path = os.path.join(corner.folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck(corner, name, code, trim, strobes, first_step, cycles))
@@ -226,9 +229,9 @@ def main():
         run = simulate(corner, f"trim{trim}", FULL_CODE, trim, count, first)
         decisions = run.decisions
         while all(decisions):
-            # a code far above the best needs a longer ladder: run again from where it stopped
-            first_more = first + len(decisions)
-            more = simulate(corner, f"trim{trim}_more{len(decisions)}", FULL_CODE, trim, count, first_more)
+            # a code above the best needs a longer ladder: run again from where it stopped
+            more = simulate(corner, f"trim{trim}_from{first + len(decisions)}", FULL_CODE, trim,
+                            MORE_STROBES, first + len(decisions))
             decisions = decisions + more.decisions
         strobes_spent += measure.strobes_needed(decisions)
         procedure.record(trim, decisions)
@@ -266,6 +269,7 @@ def main():
         for code in AMPM_CODES:
             print(f"phase_{code}_deg = {phases[code]:.2f}")
         print(f"ampm_deg = {measure.phase_spread([phases[code] for code in AMPM_CODES]):.2f}")
+    print(f"carrier_cycles = {corner.cycles}")
 
 
 if __name__ == "__main__":

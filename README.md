@@ -1,0 +1,67 @@
+# Lynsa
+
+Lynsa is a 7-bit class-G switched-capacitor power amplifier macro on SKY130 for the 2.4 GHz radio of a wearable health monitor. An array of 63 unit capacitors drives the output node TOP. Each unit's bottom plate switches at the carrier between ground and either VDD (0.9 V) or VDD2 (1.8 V), so 63 units give 127 amplitude levels. The envelope decoder uses the improved class-G sequence, in which VDD and VDD2 cells run at the same time above 6 dB back-off. That keeps drain efficiency up through the top 6 dB of the envelope, which is the point of the design.
+
+```
+ CODE[6:0] --> lynsa_decoder --EN[16:0], HI[16:0]--+
+ CLKC, RSTN    (sky130_fd_sc_hd)                      |
+                                                      v
+ CKIN --> lynsa_clktree --CK[16:0]--> 17 x lynsa_predrv --GN, GP, GV--> lynsa_core --TOP--> Ls --+-- OUT (50 ohm)
+                                                                     63 Cu, switches   |         |
+                                          TRIM[2:0] --> lynsa_tune ---------------------+        Cm
+ RFSNS --> lynsa_pkdet --PKO--> lynsa_cmp --> CMPO
+ PDRST                            THR, CMPCK
+```
+
+The series inductor and the L-match to 50 ohm (spice/lynsa_load.spice) are a lumped model with a Q of 15 outside the macro.
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | Source | Contents |
+|---|---|---|
+| lynsa_decoder | rtl/lynsa_decoder.sv | Registered code to per-unit enable EN and supply select HI, code 127 saturated to 126, every output straight from a flip-flop |
+| lynsa_clktree | cells/lynsa_clktree.sch | Phase clock CKIN to 17 matched outputs |
+| lynsa_predrv | cells/lynsa_predrv.sch | One a unit: captures EN and HI on the falling clock edge, drives the unit's three gate nets with break-before-make |
+| lynsa_core | cells/lynsa_core.sch | 63 cap_mim_m3_1 units of 15 fF, each with a VDD2 pfet, a ground nfet and a low-threshold VDD nfet |
+| lynsa_tune | cells/lynsa_tune.sch | 3-bit switched-capacitor bank from TOP to ground |
+| lynsa_pkdet | cells/lynsa_pkdet.sch | Biased capacitive tap of RFSNS, diode-connected nfet onto a hold capacitor, bleed and reset |
+| lynsa_cmp | cells/lynsa_cmp.sch | StrongARM comparator with an SR latch |
+| lynsa_pa | spice/lynsa_pa.spice | Connects the analog blocks |
+
+Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U14 (bits 2 to 16, four Cu each).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| CODE[6:0], CLKC, RSTN | in | Envelope code, code clock (up to 300 MHz), active-low synchronous reset |
+| CKIN | in | Phase clock, 2.4 GHz, 1.8 V CMOS |
+| TRIM[2:0] | in | Tuning bank code |
+| PDRST, CMPCK | in | Detector reset and comparator strobe, from the tester |
+| THR | in, analog | Comparator threshold from the tester |
+| CMPO | out | Comparator decision, high when the detector is above THR |
+| TOP | out, RF | Array top plate, to the series inductor |
+| RFSNS | in, RF | Sense tap of the 50 ohm node |
+| VDD, VDD2, VDRV, VSS | supply | 0.9 V, 1.8 V, 1.8 V for drivers and clock, ground |
+
+## Building and testing
+
+The project needs the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs xschem, ngspice, Icarus Verilog, Yosys and the SKY130 kit under $PDK_ROOT.
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists every cell from its schematic and builds the decoder images for ngspice |
+| `make test` | The test command: unit tests of the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `signoff sim signoff/lynsa.toml BENCH --corner tt` | One bench at one corner while designing |
+
+Continuous integration runs `.ci/run`, which installs what it uses, builds everything from source and calls `make test`.
+
+Items not met yet, and parts not built yet, are listed in signoff/pending with their measured figure and reason. The design review's findings and their status are in doc/design_review.rst, and design failures in doc/failures.md.
+
+## Simulation cost
+
+SIMULATION_COST
