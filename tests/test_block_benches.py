@@ -59,9 +59,9 @@ class TuneDeck(unittest.TestCase):
         self.assertAlmostEqual(figures["step_min_ff"], 130, delta=1.4)
         self.assertAlmostEqual(figures["step_max_ff"], 150, delta=1.4)
         self.assertAlmostEqual(figures["q_min"], 33, delta=0.7)
-        self.assertAlmostEqual(figures["node_min_v"], -0.122, delta=0.01)
-        self.assertAlmostEqual(figures["node_max_v"], 1.922, delta=0.01)
-        self.assertAlmostEqual(figures["stress_v"], 1.922, delta=0.01)
+        self.assertAlmostEqual(figures["node_min_v"], 0.9 - 0.73*1.8, delta=0.01)
+        self.assertAlmostEqual(figures["node_max_v"], 0.9 + 0.73*1.8, delta=0.01)
+        self.assertAlmostEqual(figures["stress_v"], 0.9 + 0.73*1.8, delta=0.01)
 
     def test_worst_last(self):
         self.check(1)
@@ -81,22 +81,35 @@ class TuneDeck(unittest.TestCase):
 class PeakDetectorDeck(unittest.TestCase):
     names = ("tap_min_v", "pko_low_v", "pko_high_v", "slope", "settle_ns", "ripple_mv")
 
+    # The pole is 10 kohm on 100 fF plus the comparator stand-in's 2 fF, and the
+    # envelope rises with 0.4 ns. Settling is where the slower exponential of the
+    # two-pole step falls to 3 mV.
+    pole = 1.02
+    rise = 0.4
+
+    def settle(self, coefficient):
+        return self.pole*math.log(abs(coefficient)/0.003)
+
     def test_rectifier(self):
         figures = require(run_deck("pkdet.sp", "pkdet_standin.sp", order=1), *self.names)
-        self.assertAlmostEqual(figures["tap_min_v"], -0.42, delta=0.005)
-        self.assertAlmostEqual(figures["pko_low_v"], 0.56 / math.pi, delta=0.002)
-        self.assertAlmostEqual(figures["pko_high_v"], 0.9 / math.pi, delta=0.002)
-        self.assertAlmostEqual(figures["slope"], 1 / math.pi, delta=0.01)
-        self.assertAlmostEqual(figures["settle_ns"], 5.16, delta=0.15)
-        self.assertGreater(figures["ripple_mv"], 45)
-        self.assertLess(figures["ripple_mv"], 80)
+        self.assertAlmostEqual(figures["tap_min_v"], 0.3 - 0.8*1.0, delta=0.005)
+        self.assertAlmostEqual(figures["pko_low_v"], 0.6/math.pi, delta=0.002)
+        self.assertAlmostEqual(figures["pko_high_v"], 1.0/math.pi, delta=0.002)
+        self.assertAlmostEqual(figures["slope"], 1/math.pi, delta=0.002)
+        largest = 1.0/math.pi*self.pole/(self.pole - self.rise)
+        self.assertAlmostEqual(figures["settle_ns"], self.settle(largest), delta=0.05)
+        self.assertLess(figures["ripple_mv"], 2)
 
     def test_small_input_worst(self):
         figures = require(run_deck("pkdet.sp", "pkdet_standin.sp", order=-1), *self.names)
-        self.assertAlmostEqual(figures["tap_min_v"], -0.90, delta=0.015)
-        self.assertAlmostEqual(figures["pko_low_v"], 0.95 - 1.12 / math.pi, delta=0.002)
-        self.assertAlmostEqual(figures["slope"], -2 / math.pi, delta=0.02)
-        self.assertAlmostEqual(figures["settle_ns"], 5.88, delta=0.2)
+        self.assertAlmostEqual(figures["tap_min_v"], 0.3 - 2*(0.95 - 1.2/math.pi), delta=0.005)
+        self.assertAlmostEqual(figures["pko_low_v"], 0.95 - 1.2/math.pi, delta=0.002)
+        self.assertAlmostEqual(figures["slope"], -2/math.pi, delta=0.004)
+
+        # the reset releases the 0.95 V step 15 ps after the envelope starts
+        step = 0.95*math.exp(0.015/self.pole)
+        smallest = step - 1.2/math.pi*self.pole/(self.pole - self.rise)
+        self.assertAlmostEqual(figures["settle_ns"], self.settle(smallest), delta=0.05)
 
     def test_missing_output_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -114,7 +127,9 @@ class ComparatorDeck(unittest.TestCase):
         figures = require(run_deck("cmp.sp", "cmp_standin.sp", order=order), *self.names)
         self.assertEqual(figures["errors"], 0)
         self.assertAlmostEqual(figures["delay_ps"], 150, delta=3)
-        self.assertAlmostEqual(figures["kickback_mv"], 1.1, delta=0.1)
+        
+        # 5 aF a volt of a 1.8 V strobe onto 6.125 fF of MIM and 4 fF of wire
+        self.assertAlmostEqual(figures["kickback_mv"], 1e3*5e-18*1.8/10.125e-15, delta=0.05)
 
     def test_slow_high(self):
         self.check(1)

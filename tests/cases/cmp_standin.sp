@@ -1,7 +1,7 @@
 * Ideal stand-in for lynsa_cmp: tracks PKO > THR while CMPCK is high, holds it
 * while low, and delays CMPO by 150 ps on one instance and 100 ps on the other
-* (which one by the sign of order). A clock-driven charge of 0.02 fF or 0.01 fF
-* per volt kicks PKO. Set invert = 1 to swap the decision.
+* (which one by the sign of order). A clock-driven charge of 5 aF or 2.5 aF per
+* volt kicks PKO. Set invert = 1 to swap the decision.
 .subckt lynsa_cmp pko thr cmpck cmpo vdrv vss
 bdecide decide vss v = (v(pko) > v(thr) ? 1 : 0) != (invert > 0.5 ? 1 : 0) ? v(vdrv) : 0
 sample decide held cmpck vss sampler
@@ -14,7 +14,7 @@ rlong_source buffer long_in 50
 tlong long_in vss long_out vss z0=50 td=150p
 rlong long_out vss 50
 bout cmpo vss v = ((v(pko) > 0.4) == (order > 0)) ? 2*v(long_out) : 2*v(short_out)
-bkick pko vss i = -(((v(pko) > 0.4) == (order > 0)) ? 20e-18 : 10e-18)*ddt(v(cmpck))
+bkick pko vss i = -(((v(pko) > 0.4) == (order > 0)) ? 5e-18 : 2.5e-18)*ddt(v(cmpck))
 .ends lynsa_cmp
 .model sampler sw vt=0.9 vh=0.01 ron=1 roff=1e12
 
