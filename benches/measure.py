@@ -108,20 +108,28 @@ def phase_spread(phases_degrees):
 class TrimProcedure:
     """The tester's trim search against a stepped threshold.
 
-    For each trim code the threshold starts one step above the best level so
-    far and rises one step a strobe while the comparator reads high. A code
-    whose first strobe reads low costs that one strobe.
+    Until some code has read high, a code's ladder rises in coarse steps from
+    the floor. After that, each code's ladder starts one fine step above the
+    best level so far and rises one fine step a strobe while the comparator
+    reads high, so a code whose first strobe reads low costs that one strobe.
+    The picked code is then within one fine step of the best detector level.
     """
 
-    def __init__(self, first_step):
+    def __init__(self, floor, coarse_step, fine_step):
+        self.floor = floor
+        self.coarse_step = coarse_step
+        self.fine_step = fine_step
         self.best_code = None
-        self.best_step = first_step - 1
+        self.best_level = None
 
-    def first_step(self):
-        return self.best_step + 1
+    def ladder(self, first, count):
+        """Threshold levels of strobes first to first + count - 1 of the next code."""
+        if self.best_code is None:
+            return [self.floor + (first + index) * self.coarse_step for index in range(count)]
+        return [self.best_level + (first + index + 1) * self.fine_step for index in range(count)]
 
     def record(self, code, decisions):
-        """decisions: comparator outputs (True for high) at steps first_step(), first_step() + 1, ..."""
+        """decisions: comparator outputs (True for high) along the code's ladder"""
         if not decisions:
             raise MeasureError(f"trim code {code} has no strobe")
         highs = 0
@@ -132,7 +140,7 @@ class TrimProcedure:
         else:
             raise MeasureError(f"trim code {code}: the comparator never read low, the ladder is too short")
         if highs > 0:
-            self.best_step += highs
+            self.best_level = self.ladder(highs - 1, 1)[0]
             self.best_code = code
         return highs
 

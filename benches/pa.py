@@ -9,6 +9,7 @@ run at the trim code that the procedure picked.
 
 import math
 import os
+import resource
 import subprocess
 import sys
 
@@ -26,13 +27,15 @@ WINDOW = 2             # cycles in the power and phase windows
 DETECTOR_RESET_END = 1
 FIRST_STROBE = 7
 STROBE_CYCLES = 2
-FIRST_CODE_STROBES = 6
+FIRST_CODE_STROBES = 13
 LATER_STROBES = 1
 MORE_STROBES = 4
 
-# Tester threshold ladder
-THRESHOLD_FLOOR = 0.36
-THRESHOLD_STEP = 0.010
+# Tester threshold ladder. The coarse steps span the detector's full-code level
+# from ss_cold (about 0.33 V) to ff_hot (about 0.47 V).
+THRESHOLD_FLOOR = 0.26
+THRESHOLD_COARSE_STEP = 0.020
+THRESHOLD_FINE_STEP = 0.010
 
 FULL_CODE = 126
 BACKOFF_CODES = {"3db": 89, "6db": 63}
@@ -53,6 +56,7 @@ class Corner:
             raise measure.MeasureError(f"signoff environment incomplete: {error}")
         self.seed = environment.get("SIGNOFF_SEED", "")
         self.cycles = 0
+        self.cpu_seconds = 0.0
 
 
 def code_bits(code):
@@ -63,11 +67,10 @@ def strobe_times(count):
     return [(FIRST_STROBE + STROBE_CYCLES * index) * PERIOD for index in range(count)]
 
 
-def threshold_wave(first_step, count):
+def threshold_wave(levels):
     """PWL of the ladder: each step is set one cycle before its strobe."""
-    points = [(0.0, THRESHOLD_FLOOR + first_step * THRESHOLD_STEP)]
-    for index, strobe in enumerate(strobe_times(count)):
-        level = THRESHOLD_FLOOR + (first_step + index) * THRESHOLD_STEP
+    points = [(0.0, levels[0])]
+    for level, strobe in zip(levels, strobe_times(len(levels))):
         change = strobe - PERIOD
         points.append((change, points[-1][1]))
         points.append((change + 20e-12, level))
@@ -105,7 +108,7 @@ def harness(folder):
     return path
 
 
-def deck(corner, name, code, trim, strobes, first_step, cycles):
+def deck(corner, name, code, trim, levels, cycles):
     bits = range(16, -1, -1)
     enables = " ".join(f"en{bit}" for bit in bits)
     highs = " ".join(f"hi{bit}" for bit in bits)
@@ -116,10 +119,10 @@ def deck(corner, name, code, trim, strobes, first_step, cycles):
         for bit in range(3))
     saves = "out carrier_source cmpo vvdd#branch vvdd2#branch vvdrv#branch"
     strobe_lines = ""
-    if strobes:
-        strobe_lines = f"""vstrobe strobe_source 0 pwl({strobe_wave(strobes).replace(' 1 ', f' {corner.vdrv} ')})
+    if levels:
+        strobe_lines = f"""vstrobe strobe_source 0 pwl({strobe_wave(len(levels)).replace(' 1 ', f' {corner.vdrv} ')})
 rstrobe strobe_source cmpck 50
-vthreshold threshold_source 0 pwl({threshold_wave(first_step, strobes)})
+vthreshold threshold_source 0 pwl({threshold_wave(levels)})
 rthreshold threshold_source thr 200"""
     else:
         strobe_lines = "vstrobe cmpck 0 0\nvthreshold thr 0 0.6"
@@ -175,16 +178,20 @@ quit 0
 """
 
 
-def simulate(corner, name, code, trim, strobes=0, first_step=0):
+def simulate(corner, name, code, trim, levels=()):
+    strobes = len(levels)
     cycles = SETTLED + WINDOW if not strobes else FIRST_STROBE + STROBE_CYCLES * strobes
     corner.cycles += cycles
     path = os.path.join(corner.folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(corner, name, code, trim, strobes, first_step, cycles))
+        handle.write(deck(corner, name, code, trim, levels, cycles))
     log = os.path.join(corner.folder, f"{name}.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner.cpu_seconds += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     if result.returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {name}, see {log}")
     table = measure.read_table(os.path.join(corner.folder, f"{name}.txt"))
@@ -220,18 +227,17 @@ def main():
     nominal = corner.name == "tt" and not corner.seed
 
     # procedure and best-code scan
-    procedure = measure.TrimProcedure(first_step=0)
+    procedure = measure.TrimProcedure(THRESHOLD_FLOOR, THRESHOLD_COARSE_STEP, THRESHOLD_FINE_STEP)
     scan = {}
     strobes_spent = 0
     for trim in range(8):
-        count = FIRST_CODE_STROBES if trim == 0 else LATER_STROBES
-        first = procedure.first_step()
-        run = simulate(corner, f"trim{trim}", FULL_CODE, trim, count, first)
+        count = FIRST_CODE_STROBES if procedure.best_code is None else LATER_STROBES
+        run = simulate(corner, f"trim{trim}", FULL_CODE, trim, procedure.ladder(0, count))
         decisions = run.decisions
         while all(decisions):
             # a code above the best needs a longer ladder: run again from where it stopped
-            more = simulate(corner, f"trim{trim}_from{first + len(decisions)}", FULL_CODE, trim,
-                            MORE_STROBES, first + len(decisions))
+            more = simulate(corner, f"trim{trim}_from{len(decisions)}", FULL_CODE, trim,
+                            procedure.ladder(len(decisions), MORE_STROBES))
             decisions = decisions + more.decisions
         strobes_spent += measure.strobes_needed(decisions)
         procedure.record(trim, decisions)
@@ -270,6 +276,7 @@ def main():
             print(f"phase_{code}_deg = {phases[code]:.2f}")
         print(f"ampm_deg = {measure.phase_spread([phases[code] for code in AMPM_CODES]):.2f}")
     print(f"carrier_cycles = {corner.cycles}")
+    print(f"cpu_seconds_per_cycle = {corner.cpu_seconds / corner.cycles:.2f}")
 
 
 if __name__ == "__main__":

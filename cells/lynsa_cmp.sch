@@ -36,8 +36,32 @@ C {devices/lab_pin.sym} 620 -300 0 0 {name=l16 lab=FOLLOW_THR}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -300 0 0 {name=CFTHR model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 750 -330 0 0 {name=l17 lab=FOLLOW_THR}
 C {devices/lab_pin.sym} 750 -270 0 0 {name=l18 lab=VSS}
-T {6 kohm, about 100 uA: each follower settles a THR step within the strobe's low phase.} 260 -520 0 0 0.25 0.25 {}
+T {7.3 kohm, 45 to 65 uA: each follower settles a THR step within the strobe's low phase.} 260 -520 0 0 0.25 0.25 {}
 T {Own wells tied to the sources. 50 fF on each output soaks up the latch's kick.} 260 -380 0 0 0.25 0.25 {}
+T {With 72 fF the follower is too slow for a 1 mV step at ss_cold.} 260 -360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 470 -300 0 0 {name=MCANCELPKO L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 490 -330 0 0 {name=l113 lab=CANCEL_PKO}
+C {devices/lab_pin.sym} 450 -300 0 0 {name=l114 lab=FOLLOW_PKO}
+C {devices/lab_pin.sym} 490 -270 0 0 {name=l115 lab=CANCEL_PKO}
+C {devices/lab_pin.sym} 490 -300 0 0 {name=l116 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 470 -450 0 0 {name=RCANCELPKO L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 470 -480 0 0 {name=l117 lab=CMPCK}
+C {devices/lab_pin.sym} 470 -420 0 0 {name=l118 lab=CANCEL_PKO}
+C {devices/lab_pin.sym} 450 -450 0 0 {name=l119 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 870 -300 0 0 {name=MCANCELTHR L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 890 -330 0 0 {name=l120 lab=CANCEL_THR}
+C {devices/lab_pin.sym} 850 -300 0 0 {name=l121 lab=FOLLOW_THR}
+C {devices/lab_pin.sym} 890 -270 0 0 {name=l122 lab=CANCEL_THR}
+C {devices/lab_pin.sym} 890 -300 0 0 {name=l123 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 870 -450 0 0 {name=RCANCELTHR L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 870 -480 0 0 {name=l124 lab=CMPCK}
+C {devices/lab_pin.sym} 870 -420 0 0 {name=l125 lab=CANCEL_THR}
+C {devices/lab_pin.sym} 850 -450 0 0 {name=l126 lab=VSS}
+T {Cancelling pair, channels on while the strobe is low. They let go of about the charge that the input pair} 960 -340 0 0 0.25 0.25 {}
+T {draws when the strobe rises and take it back when it falls, so the followers and PKO see little net kick.} 960 -320 0 0 0.25 0.25 {}
+T {3.5 um, mid-range of the sizes that decide 1 mV right at every corner. At 4.5 um ss_cold errs.} 960 -300 0 0 0.25 0.25 {}
+T {8.4 kohm slows their edge to the pace of the tail and drains. Straight on the strobe they acted ahead} 960 -480 0 0 0.25 0.25 {}
+T {of the input pair, kicked PKO by 16 mV at ff_hot, and 8 decisions of 20 failed there.} 960 -460 0 0 0.25 0.25 {}
 T {Both outputs are high in reset. OUT_PKO falls when PKO is above THR and sets CMPO.} 0 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MTAIL L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l19 lab=TAIL}

@@ -129,11 +129,17 @@ Second round
        most 0.83 pF, below the array alone, so every bank step only lowers the
        output and code 0 always wins.
      - high
-     - Ropt is 20 ohm with Cu kept at 15 fF, and Ls and the bank are chosen so
-       that the peak lies inside the bank's range. The bank is a capacitive
-       divider with the array, which costs output power and some efficiency.
-     - pa prints the output power of all eight trim codes at every corner
-     - See the pa rows.
+     - Ropt is 20 ohm with Cu kept at 15 fF and Ls near series resonance. With
+       the switch and network losses the array still sees about 33 ohm, which
+       puts the peak at 1.0 pF or less, below the array alone. A 10 fF Cu would
+       bring the peak into range but costs 1.2 dB and 4 points of efficiency at
+       ff_hot, so we kept 15 fF.
+     - pa prints the output power of all eight trim codes at every corner, and
+       the project row review_bank_peak asks for the best code inside the bank
+       at tt
+     - Still open. Trim code 0 gives the most power at tt, ss_cold and ff_hot
+       (pa bench), so the bank trims nothing, and the trim rows pass with zero
+       loss.
    * - 2
      - A p-well tied to the plate forward-biases into VDD whenever the cell is on
        VDD2 or VDRV is absent.

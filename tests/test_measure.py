@@ -101,29 +101,46 @@ class Spread(unittest.TestCase):
 
 
 class Trim(unittest.TestCase):
-    def test_only_better_codes_climb(self):
-        procedure = measure.TrimProcedure(first_step=10)
+    def procedure(self):
+        return measure.TrimProcedure(floor=0.2, coarse_step=0.04, fine_step=0.01)
+
+    def test_first_code_climbs_coarse_steps(self):
+        procedure = self.procedure()
+        for level, expected in zip(procedure.ladder(0, 3), [0.2, 0.24, 0.28]):
+            self.assertAlmostEqual(level, expected)
         self.assertEqual(procedure.record(0, [True, True, True, False]), 3)
-        self.assertEqual(procedure.first_step(), 13)
+        self.assertAlmostEqual(procedure.best_level, 0.28)
+
+    def test_later_codes_climb_fine_steps_from_the_best(self):
+        procedure = self.procedure()
+        procedure.record(0, [True, True, True, False])
+        for level, expected in zip(procedure.ladder(0, 2), [0.29, 0.30]):
+            self.assertAlmostEqual(level, expected)
         self.assertEqual(procedure.record(1, [False]), 0)
-        self.assertEqual(procedure.record(2, [True, False]), 1)
+        self.assertEqual(procedure.record(2, [True, True, False]), 2)
         self.assertEqual(procedure.best_code, 2)
-        self.assertEqual(procedure.first_step(), 14)
+        self.assertAlmostEqual(procedure.best_level, 0.30)
+        self.assertAlmostEqual(procedure.ladder(2, 1)[0], 0.33)
 
     def test_equal_code_does_not_win(self):
-        procedure = measure.TrimProcedure(first_step=0)
+        procedure = self.procedure()
         procedure.record(3, [True, False])
         procedure.record(4, [False])
         self.assertEqual(procedure.best_code, 3)
 
+    def test_code_below_the_floor_leaves_the_coarse_ladder(self):
+        procedure = self.procedure()
+        self.assertEqual(procedure.record(0, [False, False]), 0)
+        self.assertIsNone(procedure.best_code)
+        self.assertAlmostEqual(procedure.ladder(1, 1)[0], 0.24)
+
     def test_ladder_without_a_low_fails(self):
-        procedure = measure.TrimProcedure(first_step=0)
         with self.assertRaises(measure.MeasureError):
-            procedure.record(0, [True, True])
+            self.procedure().record(0, [True, True])
 
     def test_no_strobe_fails(self):
         with self.assertRaises(measure.MeasureError):
-            measure.TrimProcedure(first_step=0).record(0, [])
+            self.procedure().record(0, [])
 
 
 class Table(unittest.TestCase):

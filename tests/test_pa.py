@@ -70,11 +70,11 @@ class Waves(unittest.TestCase):
         self.assertEqual(pa.code_bits(6), [0, 0, 0, 0, 1, 1, 0])
 
     def test_threshold_steps_before_each_strobe(self):
-        points = [float(value) for value in pa.threshold_wave(2, 3).split()]
+        ladder = [0.30, 0.34, 0.32]
+        points = [float(value) for value in pa.threshold_wave(ladder).split()]
         times, levels = points[0::2], points[1::2]
         strobes = pa.strobe_times(3)
-        for index, strobe in enumerate(strobes):
-            expected = pa.THRESHOLD_FLOOR + (2 + index) * pa.THRESHOLD_STEP
+        for expected, strobe in zip(ladder, strobes):
             settled = [level for time, level in zip(times, levels) if time <= strobe]
             self.assertAlmostEqual(settled[-1], expected, places=6)
 

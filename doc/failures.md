@@ -11,7 +11,34 @@ The plan's nfet_01v8 VDD pull-up, with its body at VSS, showed 41 kohm um on the
 With 14.4 um VDD2 pull-ups, 6 um ground switches and 16 um VDD pull-ups per cell (5, 2.5 and 8 ohm for the array at ss_cold), full code gave 7.9 dBm at 25% drain efficiency at tt with ideal gate drive (scratch). The plate's junctions and the pull-up's gate charge, drawn through VDD2, cost more than the switch resistance saved. A width sweep put the peak of efficiency at 7.2, 3 and 8 um (30%), which we took. The array now misses the plan's 5 ohm for the VDD2 pull-ups and the 0.6 pF plate budget, and both stay on the pending list.
 
 ### Tuning bank could not reach the power peak
-With Ropt 20 ohm and a bank of seven 0.2 pF slices, the bank added 0.43 pF when open and 0.92 pF at mid code (tune bench, tt), and every code lowered the output (scratch full-code runs). The reason is the series resistance in the peak condition: with switch and network losses the array sees about 33 ohm, which puts the peak at 1.0 pF or less, below the array alone. A 10 fF Cu makes the peak reachable but cost 1.2 dB and 4 points of efficiency at ff_hot (scratch). We kept Cu at 15 fF, cut the bank to seven 71 fF slices, and raised ls to 5.0 nH, near series resonance, which gave 9.1 dBm and 41% at tt with ideal gate drive (scratch). The bank now lifts the output only at the low cap corner. This is still open against the design review.
+With Ropt 20 ohm and a bank of seven 0.2 pF slices, the bank added 0.43 pF when open and 0.92 pF at mid code (tune bench, tt), and every code lowered the output (scratch full-code runs). The reason is the series resistance in the peak condition: with switch and network losses the array sees about 33 ohm, which puts the peak at 1.0 pF or less, below the array alone. A 10 fF Cu makes the peak reachable but cost 1.2 dB and 4 points of efficiency at ff_hot (scratch). We kept Cu at 15 fF, cut the bank to seven 71 fF slices, and raised ls to 5.0 nH, near series resonance, which gave 9.1 dBm and 41% at tt with ideal gate drive (scratch). The bank still lowers the output at every code and at every corner we ran (pa bench at tt, ss_cold and ff_hot), so this stays open against the design review.
 
 ### Bank switch stress near resonance
 Near resonance TOP swings 1.77 V at ff_hot (scratch), so an open bank plate held at 0.7 of TOP went to 2.1 V across a 1.8 V switch. A larger fixed capacitor under each plate (3.5 um square) holds it to 0.58 of TOP, 1.94 V at ff_hot (tune bench).
+
+## Trim detector and comparator
+
+### Detector hold too slow for the procedure
+The first detector held PKO on 33 fF with a 100 kohm bleed. That time constant of 3.3 ns set its settling after PDRST, far beyond the 2.5 ns that a strobe at the seventh carrier cycle allows. A diode-connected nfet_01v8_lvt from a biased capacitive tap onto a 7 fF hold capacitor now settles in 2.2 to 2.4 ns at every corner (pkdet bench), because with the hold at a third of the tap capacitance one peak closes most of a step.
+
+### Detector bias that did not follow the envelope
+With a fixed resistive bias the tap rested at the same level whatever the envelope, and PKO reached its final level 0.6 ns later than now. The tap is now biased from a diode-connected replica through 11 kohm, which rectifies part of the RF and lowers the bias with the envelope within a cycle.
+
+### Comparator kickback on the small hold capacitor
+The comparator takes PKO through a pfet source follower into the StrongARM. Each strobe rise still pulled about 7 fC into the input pair's gates, the follower outputs dropped by about 50 mV, and PKO, with only the 7 fF hold behind it, moved by a sixth of that and took 0.7 ns to recover through the bleed. At each strobe PKO sat 0.8 to 2.5 mV high, and the comparator bench gave 1 to 8 wrong decisions out of 20 at 2 mV of overdrive. A cancelling nfet capacitor on each follower output, driven from CMPCK through 8.4 kohm of poly, now returns that charge, and the bench makes no wrong decision at any corner. Four tries failed on the way. The pair straight on CMPCK acted ahead of the input pair and raised the kick to 16 mV at ff_hot. Follower capacitors of 150 fF made the followers too slow for a THR step at ss_cold. The pair driven through two inverters acted too late. Pairs of 4.5 um with 6.2 kohm and of 3 um with 9.5 kohm missed 1 mV steps at ss_cold.
+
+### Ladder floor above the detector at ss_cold
+The tester's ladder began at 0.36 V, tuned on tt, where PKO at full code is about 0.44 V. At ss_cold PKO is only about 0.33 V, every strobe read low and the procedure had no code to pick (full sign-off run). A 10 mV ladder from 0.26 V to the 0.47 V of ff_hot needs more strobes than the pa bench's cycle budget holds. The first code's ladder now rises in 20 mV steps from 0.26 V, and later codes step 10 mV from the best level, so the picked code stays within one 10 mV step of the best.
+
+## Predriver and clock tree
+
+### Runt pulses after a VDD period at ss_cold
+The first predriver passed the mode-change bench at tt and ff_hot but gave 5 runt plate pulses at ss_cold (modechange bench). Its dead times there are 55 to 60 ps. The last VDD2 pulse was grounded with the VDD mode's timing and stopped near 0.7 V, and the first VDD2 pulse after a VDD period reached only 0.7 to 1.06 V, because the inner nodes of the VDD2 request gate drained during VDD mode.
+
+### Driver energy far over budget
+The first predriver and tree switched 4.32 pF on VDRV at full code (drvenergy bench, tt), 33.9 mW in the whole macro and 49 mW in all against the specification's 40 mW (full sign-off run). Each unary unit cost 0.20 pF, of which 0.13 pF were predriver internals clocked every cycle, and the tree 0.95 pF.
+
+## Whole macro
+
+### AM-PM from slow gate edges
+The macro shows 13.7 degrees of phase spread from code 16 to code 126 at tt (pa bench), against 10. A scratch run with ideal 15 ps gate edges gave about 3 degrees of amplitude dependence. With 60 ps gate edges the plate moves during the edge while TOP pulls on it through Cu, and how much it moves depends on how many cells switch. Matching the three switch resistances did not help (scratch). Faster final gate drivers cost VDRV power, which is already the larger part of the budget, so the row stays open.
