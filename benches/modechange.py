@@ -8,7 +8,8 @@ import numpy
 COLUMNS = ["time", "vdd", "vdd2", "vdrv", "enable_source", "high_source", "xcore.p[0]", "gn", "gp", "gv",
            "vvdd#branch", "vvdd2#branch"]
 CHANGES = 12
-SETTLE_S = 0.8e-9
+# Pulses before this are the power-up, not a mode change (four carrier cycles).
+SETTLE_S = 1.7e-9
 
 # A pull-up counts as on once its gate is this far past its off level. The runt count takes a
 # full threshold; the charge takes a looser margin so that weak overlap is not missed.

@@ -22,18 +22,19 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STANDARD_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Run timing, in carrier cycles
-SETTLED = 4            # tank settled, power and phase windows start here
+SETTLED = 4            # full code settled, power window of the trim runs starts here
+CODE_SETTLED = 6       # back-off codes settle later than full code after start-up
 WINDOW = 2             # cycles in the power and phase windows
 DETECTOR_RESET_END = 1
 FIRST_STROBE = 7
 STROBE_CYCLES = 2
-FIRST_CODE_STROBES = 13
+FIRST_CODE_STROBES = 12
 LATER_STROBES = 1
 MORE_STROBES = 4
 
 # Tester threshold ladder. The coarse steps span the detector's full-code level
 # from ss_cold (about 0.33 V) to ff_hot (about 0.47 V).
-THRESHOLD_FLOOR = 0.26
+THRESHOLD_FLOOR = 0.28
 THRESHOLD_COARSE_STEP = 0.020
 THRESHOLD_FINE_STEP = 0.010
 
@@ -180,7 +181,7 @@ quit 0
 
 def simulate(corner, name, code, trim, levels=()):
     strobes = len(levels)
-    cycles = SETTLED + WINDOW if not strobes else FIRST_STROBE + STROBE_CYCLES * strobes
+    cycles = CODE_SETTLED + WINDOW if not strobes else FIRST_STROBE + STROBE_CYCLES * strobes
     corner.cycles += cycles
     path = os.path.join(corner.folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -201,7 +202,7 @@ def simulate(corner, name, code, trim, levels=()):
 class Run:
     def __init__(self, corner, table, strobes):
         time = table["time"]
-        start = SETTLED * PERIOD
+        start = (SETTLED if strobes else CODE_SETTLED) * PERIOD
         stop = start + WINDOW * PERIOD
         self.pout = measure.mean(time, table["v(out)"] ** 2 / 50, start, stop)
         self.p_vdd = -corner.vdd * measure.mean(time, table["vvdd#branch"], start, stop)

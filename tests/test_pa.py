@@ -19,7 +19,7 @@ class Corner:
 def fake_table(amplitude, delay_ps, currents, decisions):
     """A run with OUT a sine lagging the clock by delay_ps, steady supply currents and CMPO levels."""
     strobes = pa.strobe_times(len(decisions))
-    stop = (strobes[-1] + pa.STROBE_CYCLES * pa.PERIOD) if decisions else (pa.SETTLED + pa.WINDOW + 1) * pa.PERIOD
+    stop = (strobes[-1] + pa.STROBE_CYCLES * pa.PERIOD) if decisions else (pa.CODE_SETTLED + pa.WINDOW + 1) * pa.PERIOD
     time = numpy.arange(0, stop, pa.PERIOD / 200)
     clock = numpy.where((time % pa.PERIOD) < pa.PERIOD / 2, 1.8, 0.0)
     out = amplitude * numpy.sin(2 * math.pi * pa.CARRIER * (time - delay_ps * 1e-12))

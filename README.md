@@ -29,7 +29,7 @@ RESULTS_TABLE
 | lynsa_core | cells/lynsa_core.sch | 63 cap_mim_m3_1 units of 15 fF, each with a VDD2 pfet, a ground nfet and a low-threshold VDD nfet |
 | lynsa_tune | cells/lynsa_tune.sch | 3-bit switched-capacitor bank from TOP to ground |
 | lynsa_pkdet | cells/lynsa_pkdet.sch | Biased capacitive tap of RFSNS, diode-connected nfet onto a hold capacitor, bleed and reset |
-| lynsa_cmp | cells/lynsa_cmp.sch | StrongARM comparator with an SR latch |
+| lynsa_cmp | cells/lynsa_cmp.sch | StrongARM comparator behind pfet source followers, with a pair that cancels the strobe kickback, and an SR latch |
 | lynsa_pa | spice/lynsa_pa.spice | Connects the analog blocks |
 
 Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U14 (bits 2 to 16, four Cu each).

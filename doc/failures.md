@@ -28,7 +28,7 @@ With a fixed resistive bias the tap rested at the same level whatever the envelo
 The comparator takes PKO through a pfet source follower into the StrongARM. Each strobe rise still pulled about 7 fC into the input pair's gates, the follower outputs dropped by about 50 mV, and PKO, with only the 7 fF hold behind it, moved by a sixth of that and took 0.7 ns to recover through the bleed. At each strobe PKO sat 0.8 to 2.5 mV high, and the comparator bench gave 1 to 8 wrong decisions out of 20 at 2 mV of overdrive. A cancelling nfet capacitor on each follower output, driven from CMPCK through 8.4 kohm of poly, now returns that charge, and the bench makes no wrong decision at any corner. Four tries failed on the way. The pair straight on CMPCK acted ahead of the input pair and raised the kick to 16 mV at ff_hot. Follower capacitors of 150 fF made the followers too slow for a THR step at ss_cold. The pair driven through two inverters acted too late. Pairs of 4.5 um with 6.2 kohm and of 3 um with 9.5 kohm missed 1 mV steps at ss_cold.
 
 ### Ladder floor above the detector at ss_cold
-The tester's ladder began at 0.36 V, tuned on tt, where PKO at full code is about 0.44 V. At ss_cold PKO is only about 0.33 V, every strobe read low and the procedure had no code to pick (full sign-off run). A 10 mV ladder from 0.26 V to the 0.47 V of ff_hot needs more strobes than the pa bench's cycle budget holds. The first code's ladder now rises in 20 mV steps from 0.26 V, and later codes step 10 mV from the best level, so the picked code stays within one 10 mV step of the best.
+The tester's ladder began at 0.36 V, tuned on tt, where PKO at full code is about 0.44 V. At ss_cold PKO is only about 0.33 V, every strobe read low and the procedure had no code to pick (full sign-off run). A 10 mV ladder from 0.28 V to the 0.47 V of ff_hot needs more strobes than the pa bench's cycle budget holds. The first code's ladder now rises in 20 mV steps from 0.28 V, and later codes step 10 mV from the best level, so the picked code stays within one 10 mV step of the best.
 
 ## Predriver and clock tree
 
@@ -42,3 +42,12 @@ The first predriver and tree switched 4.32 pF on VDRV at full code (drvenergy be
 
 ### AM-PM from slow gate edges
 The macro shows 13.7 degrees of phase spread from code 16 to code 126 at tt (pa bench), against 10. A scratch run with ideal 15 ps gate edges gave about 3 degrees of amplitude dependence. With 60 ps gate edges the plate moves during the edge while TOP pulls on it through Cu, and how much it moves depends on how many cells switch. Matching the three switch resistances did not help (scratch). Faster final gate drivers cost VDRV power, which is already the larger part of the budget, so the row stays open.
+
+### Leaner predriver, first attempts
+To cut the driver energy, GV was moved to a static inverter behind a clock-timed request, with the ground turn-on delayed by mode. Several faults came up on the way (edges and modechange benches, scratch configurations). The HI flip-flop's 0.42 um slave drove a 6 um nfet in the GV request, so at tt the held bit sat at 0.5 to 0.9 V for cycles and a mode change gave a VDD2 runt. We took HI out of the GV request and made the slaves 3/2 um on data and 2/1.2 um on the clock. At ss_cold the clock's low phase is about 100 ps and the slaves floated while it was high, so we added keepers. An always-on 0.42 um keeper overpowered the slave and held the power-up state, so the keepers are clocked. A keeper fed from the heavily loaded held bit lagged and pulled a half-written bit back, missing HI down for three cycles at ss_cold, so each keeper has its own small inverter. On a VDD to VDD2 change the two 0.42 um gates that block GP released it inside the run window and gave a short GP pulse, a runt at tt, so they are now 4/1 and 2/3 um. A 0.5 um ground delay nfet left GN at about 1 V in VDD mode at ss_cold, the plate never returned to ground and the VDD duty reached 82%. It is 0.57 um now. Wider masters fixed the mode changes at ss_hot but could no longer overwrite a power-up state at ss_cold, so we went back.
+
+### Mode changes at ss_hot
+With the leaner predriver the modechange bench shows one runt and 9.8 fC from VDD2 into VDD at ss_hot. The HI master takes about three cycles to capture, because its 0.42 um inverter drives the large slave inputs, and while the bit is at mid level GP and GV overlap weakly. This stays open.
+
+### First pulse after power-up
+A unit's first pulse after the simulation starts reaches only 87% of VDD2 at ss_cold and 71% at ss_hot, because the flip-flops start from the operating point. Later pulses after EN rises do not show it. The modechange bench therefore makes its first change after five carrier cycles and counts runts from 1.7 ns.
