@@ -8,6 +8,11 @@ import numpy
 COLUMNS = ["time", "vdd", "vdd2", "vdrv", "enable_source", "high_source", "xcore.p[0]", "gn", "gp", "gv",
            "vvdd#branch", "vvdd2#branch"]
 CHANGES = 12
+PERIOD_S = 1 / 2.4e9
+
+# EN reaches the unit through its buffer and is taken at the next falling clock edge,
+# so a disabled unit may still fire this long after EN falls.
+IDLE_LATENCY_S = 2 * PERIOD_S
 # Pulses before this are the power-up, not a mode change (four carrier cycles).
 SETTLE_S = 1.7e-9
 
@@ -81,6 +86,15 @@ def runts(time, plate, gp, gv, vdd, vdd2, start=0.0):
     return count
 
 
+def idle_pulses(time, plate, enable, vdd, vdrv):
+    """Plate pulses that start while EN has been low for longer than the capture latency."""
+    count = 0
+    for first, last in intervals(enable < vdrv / 2):
+        begin, end = time[first] + IDLE_LATENCY_S, time[last]
+        count += sum(1 for start, _ in pulses(time, plate, vdd, begin) if time[start] <= end)
+    return count
+
+
 def shoot_charge(time, plate, gp, gv, delivered_vdd2, absorbed_vdd, vdd, vdd2, changes):
     """Largest charge, over the windows between changes, carried from VDD2 into VDD.
 
@@ -114,7 +128,8 @@ def measure(columns):
     count = runts(time, plate, gp, gv, vdd, vdd2, SETTLE_S)
     charge = shoot_charge(time, plate, gp, gv, -columns["vvdd2#branch"], columns["vvdd#branch"],
                           vdd, vdd2, changes)
-    return {"runts": count, "shoot_fc": charge * 1e15}
+    idle = idle_pulses(time, plate, columns["enable_source"], vdd, vdrv)
+    return {"runts": count, "shoot_fc": charge * 1e15, "idle_pulses": idle}
 
 
 def main():
@@ -126,6 +141,7 @@ def main():
         return 1
     print(f"runts = {result['runts']}")
     print(f"shoot_fc = {result['shoot_fc']:.4g}")
+    print(f"idle_pulses = {result['idle_pulses']}")
     return 0
 
 

@@ -168,7 +168,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saves}
-tran 1p {cycles * PERIOD:.6g} 0 5p
+tran 1p {cycles * PERIOD + 10e-12:.6g} 0 5p
 if length(time) lt 10
   quit 1
 end

@@ -139,6 +139,25 @@ class Charge(unittest.TestCase):
             self.assertAlmostEqual(charge * 1e15, 30.0, delta=1.5)
 
 
+class Idle(unittest.TestCase):
+    def count(self, cycles_firing, enable_low_from, enable_low_to):
+        waves = Waves(cycles=10)
+        for cycle in cycles_firing:
+            waves.pulse(cycle, VDD, mid=True)
+        enable = numpy.where((waves.time >= enable_low_from * PERIOD) & (waves.time < enable_low_to * PERIOD),
+                             0.0, VDD2)
+        return modechange.idle_pulses(waves.time, waves.plate, enable, VDD, VDD2)
+
+    def test_unit_that_stops_is_clean(self):
+        self.assertEqual(self.count([0, 1, 2, 3, 8, 9], 3, 8), 0)
+
+    def test_unit_that_keeps_firing_counts_each_pulse(self):
+        self.assertEqual(self.count(range(10), 3, 8), 3)
+
+    def test_pulses_with_enable_high_do_not_count(self):
+        self.assertEqual(self.count(range(10), 10, 10), 0)
+
+
 class Measure(unittest.TestCase):
     def columns(self, vdd2_branch, vdd_branch):
         waves = Waves(cycles=40)

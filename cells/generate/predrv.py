@@ -8,6 +8,7 @@ from schematic import Sheet, clocked_inverter, fet, inverter, nand, nor, overrid
 
 SIZES = dict(
     clock_p=2.0, clock_n=1.0, latch=0.42,
+    master_p=1.5, master_n=1.0, master_inverter_p=1.0, master_inverter_n=0.6,
     run_bar_p=2.5, run_bar_n=1.2, held_p=1.5, held_n=0.8,
     slave_data_p=3.0, slave_clock_p=2.0, slave_data_n=2.0, slave_clock_n=1.2,
     block_p=4.0, block_n=1.0, blocked_p=2.0, blocked_n=3.0, high_block_n=1.5,
@@ -24,8 +25,8 @@ def flip_flop(bit, data, held, keep_inverted):
     master_bar, master = bit + "_master_bar", bit + "_master"
     latch = S["latch"]
     prefix = bit.upper()[:2]
-    return (clocked_inverter(prefix + "M", data, master_bar, "CK", "clock_bar", latch, latch)
-            + inverter(prefix + "I", master_bar, master, latch, latch)
+    return (clocked_inverter(prefix + "M", data, master_bar, "CK", "clock_bar", S["master_p"], S["master_n"])
+            + inverter(prefix + "I", master_bar, master, S["master_inverter_p"], S["master_inverter_n"])
             + clocked_inverter(prefix + "K", master, master_bar, "clock_bar", "CK", latch, latch)
             + slave(prefix + "S", master if keep_inverted else master_bar, held))
 
@@ -48,7 +49,11 @@ for kind, net in [("ipin", "CK"), ("ipin", "EN"), ("ipin", "HI"), ("opin", "GN")
 sheet.group("Flip-flop clock.",
             inverter("CB", "CK", "clock_bar", S["clock_p"], S["clock_n"]))
 sheet.group(["EN and HI flip-flops: capture on the falling edge, so the held bits change only while the plate",
-             "is grounded. HI is held inverted, the only polarity the logic uses. Masters are 0.42 um. The slaves",
+             "is grounded. HI is held inverted, the only polarity the logic uses. The masters' input stages are",
+             "%g/%g um and their inverters %g/%g um, because each drives a slave's wide inputs within CK's high" % (
+                 S["master_p"], S["master_n"], S["master_inverter_p"], S["master_inverter_n"]),
+             "phase. With 0.42 um masters a bit held high from power-up was never overwritten. The keepers stay",
+             "0.42 um. The slaves",
              "are %g/%g um on data and %g/%g um on the clock: at ss_cold CK's low phase is about 100 ps, and a" % (
                  S["slave_data_p"], S["slave_data_n"], S["slave_clock_p"], S["slave_clock_n"]),
              "0.42 um slave left the held bits at mid level for several cycles."],

@@ -36,18 +36,21 @@ The tester's ladder began at 0.36 V, tuned on tt, where PKO at full code is abou
 The first predriver passed the mode-change bench at tt and ff_hot but gave 5 runt plate pulses at ss_cold (modechange bench). Its dead times there are 55 to 60 ps. The last VDD2 pulse was grounded with the VDD mode's timing and stopped near 0.7 V, and the first VDD2 pulse after a VDD period reached only 0.7 to 1.06 V, because the inner nodes of the VDD2 request gate drained during VDD mode.
 
 ### Driver energy far over budget
-The first predriver and tree switched 4.32 pF on VDRV at full code (drvenergy bench, tt), 33.9 mW in the whole macro and 49 mW in all against the specification's 40 mW (full sign-off run). Each unary unit cost 0.20 pF, of which 0.13 pF were predriver internals clocked every cycle, and the tree 0.95 pF.
-
-## Whole macro
-
-### AM-PM from slow gate edges
-The macro shows 13.7 degrees of phase spread from code 16 to code 126 at tt (pa bench), against 10. A scratch run with ideal 15 ps gate edges gave about 3 degrees of amplitude dependence. With 60 ps gate edges the plate moves during the edge while TOP pulls on it through Cu, and how much it moves depends on how many cells switch. Matching the three switch resistances did not help (scratch). Faster final gate drivers cost VDRV power, which is already the larger part of the budget, so the row stays open.
+The first predriver and tree switched 4.32 pF on VDRV at full code (drvenergy bench, tt), 33.9 mW in the whole macro and 49 mW in all against the specification's 40 mW (full sign-off run). Each unary unit cost 0.20 pF, of which 0.13 pF were predriver internals clocked every cycle, and the tree 0.95 pF. The leaner predriver and tree switch 2.84 pF (drvenergy bench, tt), and the macro draws 36.3 mW at full code (pa bench, tt). That is still far from the design review's 1.8 pF.
 
 ### Leaner predriver, first attempts
 To cut the driver energy, GV was moved to a static inverter behind a clock-timed request, with the ground turn-on delayed by mode. Several faults came up on the way (edges and modechange benches, scratch configurations). The HI flip-flop's 0.42 um slave drove a 6 um nfet in the GV request, so at tt the held bit sat at 0.5 to 0.9 V for cycles and a mode change gave a VDD2 runt. We took HI out of the GV request and made the slaves 3/2 um on data and 2/1.2 um on the clock. At ss_cold the clock's low phase is about 100 ps and the slaves floated while it was high, so we added keepers. An always-on 0.42 um keeper overpowered the slave and held the power-up state, so the keepers are clocked. A keeper fed from the heavily loaded held bit lagged and pulled a half-written bit back, missing HI down for three cycles at ss_cold, so each keeper has its own small inverter. On a VDD to VDD2 change the two 0.42 um gates that block GP released it inside the run window and gave a short GP pulse, a runt at tt, so they are now 4/1 and 2/3 um. A 0.5 um ground delay nfet left GN at about 1 V in VDD mode at ss_cold, the plate never returned to ground and the VDD duty reached 82%. It is 0.57 um now. Wider masters fixed the mode changes at ss_hot but could no longer overwrite a power-up state at ss_cold, so we went back.
 
-### Mode changes at ss_hot
-With the leaner predriver the modechange bench shows one runt and 9.8 fC from VDD2 into VDD at ss_hot. The HI master takes about three cycles to capture, because its 0.42 um inverter drives the large slave inputs, and while the bit is at mid level GP and GV overlap weakly. This stays open.
+### Units that never turned off
+With the leaner predriver the chip bench at tt gave 12 order errors, and every code up to 63 came out near the amplitude of code 63 (chip bench, tt). A unit whose EN was low fired like an enabled one. The 0.42 um clocked input stage of the master could not pull its output across the slave's 3/2 um inputs within CK's high phase, so a bit held high from power-up was never overwritten, and the keeper restored it each cycle. The mode-change bench missed it because it counted only runts. The masters' input stages are now 1.5/1.0 um and their inverters 1.0/0.6 um, the chip bench gives no order error at tt, and the mode-change bench also counts pulses of a unit whose EN has been low for two cycles. Masters of 1.0/0.6 um, or a stronger clock inverter for the flip-flops, gave more runts at ss_cold and ss_hot (modechange bench).
+
+### Mode changes at the slow corners
+With the leaner predriver and its wider masters the modechange bench shows three runts and 16.5 fC from VDD2 into VDD at ss_cold, and two runts at ss_hot. The flip-flops' clock inverter lags CK by about 97 ps at ss_cold, so the slaves have only about 90 ps to write, and the first VDD2 pulse after EN rises is short. At the change that raises EN and lowers HI together, HI is taken a cycle late. This stays open.
 
 ### First pulse after power-up
 A unit's first pulse after the simulation starts reaches only 87% of VDD2 at ss_cold and 71% at ss_hot, because the flip-flops start from the operating point. Later pulses after EN rises do not show it. The modechange bench therefore makes its first change after five carrier cycles and counts runts from 1.7 ns.
+
+## Whole macro
+
+### AM-PM
+With the first predriver the macro showed 13.7 degrees of phase spread from code 16 to code 126 at tt (full sign-off run), against 10. A scratch run with ideal 15 ps gate edges gave about 3 degrees of amplitude dependence, and matching the three switch resistances did not help (scratch). The leaner predriver gives 18.8 degrees (pa bench at tt, phases of -2.0, 1.8, 10.7 and 16.9 degrees at codes 16, 32, 63 and 126). Three changes were tried on it, each with codes 16, 63 and 126 at tt (scratch). Doubling the GN driver moved the VDD-mode codes 9 to 11 degrees earlier and the spread grew to 28 degrees. Doubling the GV driver moved them about 7 degrees earlier, with a spread of 27 degrees. Doubling the VDD pull-ups moved them about 6 degrees earlier, with a spread of 22 degrees. In every case the VDD-mode codes alone still spread by 11 to 13 degrees, so the cause is not the edge of one gate net or the VDD pull-up's strength, and it is not found yet. The row stays open with 13.7 degrees as the best figure.
