@@ -4,9 +4,8 @@ Design review
 The plan was reviewed twice before design work. The first round found eleven
 faults, the second four more. Each row below gives the failing case, its
 severity, what the design does about it and the bench or run that covers it.
-Status says whether the covering figure is met in the latest sign-off run
-(schematic at tt unless stated), and what is still open. Open items are also on
-``signoff/pending``.
+Status gives the covering figure from the latest runs of the named bench on the
+schematic, and what is still open. Open items are also on ``signoff/pending``.
 
 First round
 -----------
@@ -30,9 +29,10 @@ First round
        41 kohm um on the last 50 mV at ss_cold against 7.9 kohm um.
      - onres (resistance of each path, plate capacitance, gate charge),
        pa.de_pct, pa.ptotal_mw
-     - Open. The switches are sized for drain efficiency at Ropt 20 ohm, so the
-       VDD2 pull-up misses the plan's 5 ohm and the plate capacitance misses
-       0.6 pF.
+     - Open. The switches are sized for drain efficiency at Ropt 20 ohm, so at
+       ss_cold the VDD2 pull-ups give 8.9 ohm against 5, the VDD pull-ups
+       12.8 ohm against 8, and the plates 1.28 pF against 0.6 pF (onres bench).
+       Drain efficiency at full code is 42.5% at tt (pa bench).
    * - 2
      - The VDD pull-up turns on later than the VDD2 pull-up from a shared gate
        edge, worth 12 to 15 degrees of AM-PM.
@@ -40,7 +40,10 @@ First round
      - The VDD path's gate edge is launched early so that plate edges line up
        within 5 ps.
      - edges (plate-edge centres of a VDD and a VDD2 cell), pa.ampm_deg
-     - See the edges and ampm rows.
+     - Plate edges line up within 2.7 ps at every corner (edges bench). AM-PM
+       is still open at 18.8 degrees at tt (pa bench), because the phase of
+       the VDD-mode codes moves with amplitude by 11 to 13 degrees for a
+       reason not found yet.
    * - 3
      - Both trim rows read pa.trim_loss_db, which a separate trim bench would
        never print.
@@ -63,7 +66,7 @@ First round
      - The model takes amplitude and phase per path from a transistor block
        bench at each corner.
      - Own check of the model against transistors at codes 63 and 126
-     - Not built yet.
+     - Not built yet, listed as pending.
    * - 6
      - EN and HI are asynchronous to the phase clock. Bits of one change can
        land a cycle apart, and a latch closing on a moving HI can leave a mid
@@ -72,29 +75,33 @@ First round
      - EN and HI of a unit are latched on the same edge. The pull-up gates come
        through an interlock that does not rely on a clean HI, so both pull-ups
        are never on together. A one-cycle mix between units is accepted.
-     - modechange (charge from VDD2 into VDD and runt pulses over a swept
-       change phase)
-     - See the modechange rows.
+     - modechange (charge from VDD2 into VDD, runt pulses over a swept change
+       phase, and pulses of a disabled unit)
+     - Met at tt and ff_hot. At ss_cold three runts and 16.5 fC, at ss_hot two
+       runts (modechange bench), still open.
    * - 7
      - A capacitive detector tap with no DC path either forward-biases the
        detector or detects nothing, so the procedure keeps code 0.
      - medium
      - The tap is biased through a kit resistor near the detector threshold.
      - pkdet at every corner (lowest tap voltage, slope)
-     - See the pkdet rows.
+     - Met at every corner (pkdet bench), with thin margins on the tap level
+       and the slope.
    * - 8
      - With VDD and VDD2 up and VDRV at 0 V, pfet pull-ups would short VDD2 to
        VDD.
      - medium
      - The nfet VDD pull-up is off with its gate at ground.
      - powerup (VDD2 current with VDRV absent, and with VDRV first)
-     - See the powerup rows.
+     - Met at every corner (powerup bench).
    * - 9
      - The driver and clock budget does not close at 3 ohm switches.
      - medium
      - Budgets are set in pF per net and the total target is 32 mW.
      - drvenergy (VDRV switched capacitance), pa.ptotal_mw
-     - See the drvenergy and power_total rows.
+     - Total power is 36.3 mW at tt against 40 (pa bench). The driver and tree
+       switch 2.84 pF against the 1.8 pF budget (drvenergy bench), still
+       open.
    * - 10
      - A shunt bank at TOP attenuates by Carray/Ctotal, so power peaks well below
        resonance, and the MIM spread is wider than the bank's range.
@@ -109,7 +116,8 @@ First round
      - Cycle caps per bench, AM-PM in the nominal tt run only, and a timed run
        that re-budgets every bench.
      - CPU seconds a cycle recorded in the README
-     - Recorded.
+     - Recorded in the README. The pa bench at tt took 9.8 CPU seconds a
+       carrier cycle over its 126 cycles.
 
 Second round
 ------------

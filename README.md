@@ -17,7 +17,11 @@ The series inductor and the L-match to 50 ohm (spice/lynsa_load.spice) are a lum
 
 ## Results
 
+The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with three mismatch samples where the row asks), on the schematic of every block. The figures come from the sign-off run of continuous integration (`signoff run signoff/lynsa.toml`) of RESULTS_RUN. The core is not drawn yet, so no figure comes from an extracted layout.
+
 RESULTS_TABLE
+
+Open rows and their reasons are listed in signoff/pending, and the design's failures so far in doc/failures.md.
 
 ## Blocks
 
@@ -64,4 +68,4 @@ Items not met yet, and parts not built yet, are listed in signoff/pending with t
 
 ## Simulation cost
 
-SIMULATION_COST
+Every bench keeps to a budget of carrier cycles. The pa bench runs 126 cycles at tt and 110 at the other corners, the staircase 135 and the chip bench 100. With about 1,600 transistors in the macro and the 34 buffer cells that carry the decoder's outputs, the whole circuit costs about 10 CPU seconds a carrier cycle in ngspice on one thread. The pa bench timed its runs at 9.8 s a cycle at tt and 11 to 11.6 s at the other corners (pa bench, `signoff sim`, schematic). A whole sign-off run took CI_WALL minutes on 8 cores.
