@@ -17,11 +17,29 @@ The series inductor and the L-match to 50 ohm (spice/lynsa_load.spice) are a lum
 
 ## Results
 
-The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with three mismatch samples where the row asks), on the schematic of every block. The figures come from the sign-off run of continuous integration (`signoff run signoff/lynsa.toml`) of RESULTS_RUN. The core is not drawn yet, so no figure comes from an extracted layout.
+The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with three mismatch samples where the row asks), on the schematic of every block. The figures come from the sign-off run of continuous integration (`signoff run signoff/lynsa.toml`, run by `.ci/run` on a clean clone on 2026-12-20), which ended in SIGNOFF OPEN. The core is not drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| Full-code output power (pout_full) | at least 5 dBm | 5.28 dBm | ss_hot | met on the schematic, extracted core not built |
+| Full-code drain efficiency (de_full) | at least 22% | 35.75% | ff_hot | met on the schematic, extracted core not built |
+| Efficiency ratio at 3 dB back-off (de_ratio_3db) | at least 0.7 | 0.961 | ss_cold | met |
+| Efficiency ratio at 6 dB back-off (de_ratio_6db) | at least 0.7 | 1.185 | ss_cold | met |
+| AM-PM from 1/8 scale to full scale (ampm) | at most 10 deg | 18.84 deg | tt | missed |
+| Trim loss (trim_loss) | at most 1 dB | 0 dB | all | met |
+| Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.151 dB | tt sample 1 | met |
+| Total power at full code (power_total) | at most 40 mW | 36.34 mW | tt | met |
+| Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 0 | all | met |
+| Envelope order errors (chip_function) | 0 | 0 | tt | met |
+| Decoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | met |
+| Model INL, model falls, model agreement | | | | model not built |
+| Decoder flow violations and slack | | | | flow not built |
+| Stretch: full-code power 10 dBm | at least 10 dBm | 5.28 dBm | ss_hot | missed |
+| Stretch: efficiency ratios 0.85 | at least 0.85 | 0.961 and 1.185 | ss_cold | met |
 
-Open rows and their reasons are listed in signoff/pending, and the design's failures so far in doc/failures.md.
+In the same run the full code gives 7.7 dBm at 42.5% drain efficiency at tt. The picked trim code is 0 at every corner, because each step of the tuning bank lowers the output (second review round, case 1, in doc/design_review.rst). The project's own rows for the design review's findings and the block benches are met except the switch resistances, the plate capacitance, the driver capacitance, the mode changes at the slow corners and the bank's peak, which are all on the pending list.
+
+Open rows and their reasons are listed in signoff/pending.
 
 ## Blocks
 
@@ -68,4 +86,4 @@ Items not met yet, and parts not built yet, are listed in signoff/pending with t
 
 ## Simulation cost
 
-Every bench keeps to a budget of carrier cycles. The pa bench runs 126 cycles at tt and 110 at the other corners, the staircase 135 and the chip bench 100. With about 1,600 transistors in the macro and the 34 buffer cells that carry the decoder's outputs, the whole circuit costs about 10 CPU seconds a carrier cycle in ngspice on one thread. The pa bench timed its runs at 9.8 s a cycle at tt and 11 to 11.6 s at the other corners (pa bench, `signoff sim`, schematic). A whole sign-off run took CI_WALL minutes on 8 cores.
+Every bench keeps to a budget of carrier cycles. The pa bench runs 126 cycles at tt and 110 at the other corners, the staircase 135 and the chip bench 100. With about 1,600 transistors in the macro and the 34 buffer cells that carry the decoder's outputs, the whole circuit costs about 10 CPU seconds a carrier cycle in ngspice on one thread. The pa bench timed its runs at 9.8 s a cycle at tt and 11 to 11.6 s at the other corners (pa bench, `signoff sim`, schematic). The whole of `.ci/run` took 46.5 minutes on 8 cores, with 303 CPU minutes, which is well over the 30 minutes that continuous integration aims at.
