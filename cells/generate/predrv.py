@@ -28,16 +28,9 @@ def flip_flop(bit, data, held, keep_inverted):
     return (clocked_inverter(prefix + "M", data, master_bar, "CK", "clock_bar", S["master_p"], S["master_n"])
             + inverter(prefix + "I", master_bar, master, S["master_inverter_p"], S["master_inverter_n"])
             + clocked_inverter(prefix + "K", master, master_bar, "clock_bar", "CK", latch, latch)
-            + slave(prefix + "S", master if keep_inverted else master_bar, held))
-
-
-def slave(name, a, y):
-    """Clocked inverter with wider data devices: only the clocked pair loads the clock."""
-    up, down = "%s_up" % name.lower(), "%s_down" % name.lower()
-    return [fet("M%sP1" % name, "p", up, a, "VDRV", S["slave_data_p"]),
-            fet("M%sP2" % name, "p", y, "CK", up, S["slave_clock_p"]),
-            fet("M%sN2" % name, "n", y, "clock_bar", down, S["slave_clock_n"]),
-            fet("M%sN1" % name, "n", down, a, "VSS", S["slave_data_n"])]
+            + clocked_inverter(prefix + "S", master if keep_inverted else master_bar, held, "clock_bar", "CK",
+                               S["slave_data_p"], S["slave_data_n"],
+                               clock_wp=S["slave_clock_p"], clock_wn=S["slave_clock_n"]))
 
 
 S = overrides(SIZES, sys.argv[1:])
@@ -52,11 +45,10 @@ sheet.group(["EN and HI flip-flops: capture on the falling edge, so the held bit
              "is grounded. HI is held inverted, the only polarity the logic uses. The masters' input stages are",
              "%g/%g um and their inverters %g/%g um, because each drives a slave's wide inputs within CK's high" % (
                  S["master_p"], S["master_n"], S["master_inverter_p"], S["master_inverter_n"]),
-             "phase. With 0.42 um masters a bit held high from power-up was never overwritten. The keepers stay",
-             "0.42 um. The slaves",
-             "are %g/%g um on data and %g/%g um on the clock: at ss_cold CK's low phase is about 100 ps, and a" % (
+             "phase. With 0.42 um masters a bit held high from power-up was never overwritten. The slaves",
+             "are %g/%g um on data and %g/%g um on the clock: at ss_cold clock_bar rises about 100 ps after CK falls," % (
                  S["slave_data_p"], S["slave_data_n"], S["slave_clock_p"], S["slave_clock_n"]),
-             "0.42 um slave left the held bits at mid level for several cycles."],
+             "so the slaves have about 90 ps to write, and a 0.42 um slave left the held bits at mid level."],
             flip_flop("enable", "EN", "enable_held", False) + flip_flop("high", "HI", "high_held_bar", True))
 sheet.group(["Held-bit keepers, 0.42 um, on while CK is high, when the slaves float. Without them a held bit",
              "drifts while CK is high and the slave has to start over at every low phase. Each keeper has its own",

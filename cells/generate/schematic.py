@@ -53,11 +53,14 @@ def nor(name, inputs, y, wp, wn, supply="VDRV", ground="VSS"):
     return devices
 
 
-def clocked_inverter(name, a, y, clock_n, clock_p, wp, wn, supply="VDRV", ground="VSS"):
-    """Inverter that drives y only while clock_n is high and clock_p low. Clocked devices sit at the output."""
+def clocked_inverter(name, a, y, clock_n, clock_p, wp, wn, supply="VDRV", ground="VSS", clock_wp=None, clock_wn=None):
+    """Inverter that drives y only while clock_n is high and clock_p low. Clocked devices sit at the output,
+    as wide as the data devices unless given."""
     up, down = "%s_up" % name.lower(), "%s_down" % name.lower()
-    return [fet("M%sP1" % name, "p", up, a, supply, wp), fet("M%sP2" % name, "p", y, clock_p, up, wp),
-            fet("M%sN2" % name, "n", y, clock_n, down, wn), fet("M%sN1" % name, "n", down, a, ground, wn)]
+    clock_wp = wp if clock_wp is None else clock_wp
+    clock_wn = wn if clock_wn is None else clock_wn
+    return [fet("M%sP1" % name, "p", up, a, supply, wp), fet("M%sP2" % name, "p", y, clock_p, up, clock_wp),
+            fet("M%sN2" % name, "n", y, clock_n, down, clock_wn), fet("M%sN1" % name, "n", down, a, ground, wn)]
 
 
 class Sheet:
