@@ -47,6 +47,9 @@ With the leaner predriver the chip bench at tt gave 12 order errors, and every c
 ### Mode changes at the slow corners
 With the leaner predriver and its wider masters the modechange bench shows three runts and 16.5 fC from VDD2 into VDD at ss_cold, and two runts at ss_hot. The flip-flops' clock inverter lags CK by about 97 ps at ss_cold, so the slaves have only about 90 ps to write, and the first VDD2 pulse after EN rises is short. At the change that raises EN and lowers HI together, HI is taken a cycle late. This stays open.
 
+### Edges bench paired different pulses
+At ss_cold the path from the clock to the plates approaches a carrier period, so the edges bench took the VDD plate's pulse from one cycle and the VDD2 plate's from the next, and its measure found no crossing (full sign-off run). The bench now takes the VDD plate's pulse that starts within half a period of the VDD2 plate's pulse, and prints figures at every corner (edges bench).
+
 ### First pulse after power-up
 A unit's first pulse after the simulation starts reaches only 87% of VDD2 at ss_cold and 71% at ss_hot, because the flip-flops start from the operating point. Later pulses after EN rises do not show it. The modechange bench therefore makes its first change after five carrier cycles and counts runts from 1.7 ns.
 
