@@ -55,5 +55,8 @@ A unit's first pulse after the simulation starts reaches only 87% of VDD2 at ss_
 
 ## Whole macro
 
+### Whole-circuit runs near the time-out
+The leaner predriver has 78 transistors where the first had 62, and the whole circuit now costs 10 to 11.6 CPU seconds a carrier cycle. A staircase run of 135 cycles at ff_hot needs about 26 CPU minutes, and in a second CI run on a loaded machine it passed the 30 minutes that the pa, staircase and chip benches allowed, so the row gave no value. These benches now allow 60 minutes.
+
 ### AM-PM
 With the first predriver the macro showed 13.7 degrees of phase spread from code 16 to code 126 at tt (full sign-off run), against 10. A scratch run with ideal 15 ps gate edges gave about 3 degrees of amplitude dependence, and matching the three switch resistances did not help (scratch). The leaner predriver gives 18.8 degrees (pa bench at tt, phases of -2.0, 1.8, 10.7 and 16.9 degrees at codes 16, 32, 63 and 126). Three changes were tried on it, each with codes 16, 63 and 126 at tt (scratch). Doubling the GN driver moved the VDD-mode codes 9 to 11 degrees earlier and the spread grew to 28 degrees. Doubling the GV driver moved them about 7 degrees earlier, with a spread of 27 degrees. Doubling the VDD pull-ups moved them about 6 degrees earlier, with a spread of 22 degrees. In every case the VDD-mode codes alone still spread by 11 to 13 degrees, so the cause is not the edge of one gate net or the VDD pull-up's strength, and it is not found yet. The row stays open with 13.7 degrees as the best figure.
