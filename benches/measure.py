@@ -96,13 +96,100 @@ def order_errors(codes, amplitudes):
     return errors
 
 
+def spread_on_circle(values, turn):
+    """Largest difference between values that repeat every turn, such as phases."""
+    if len(values) < 2:
+        raise MeasureError("a spread needs two values or more")
+    unwrapped = _unwrap(values, turn)
+    return max(unwrapped) - min(unwrapped)
+
+
+def _unwrap(values, turn):
+    reference = values[0]
+    return [reference + (value - reference + turn / 2) % turn - turn / 2 for value in values]
+
+
 def phase_spread(phases_degrees):
     """Largest difference between phases, taken on the circle."""
-    if len(phases_degrees) < 2:
-        raise MeasureError("a spread needs two phases or more")
-    reference = phases_degrees[0]
-    unwrapped = [reference + (phase - reference + 180) % 360 - 180 for phase in phases_degrees]
-    return max(unwrapped) - min(unwrapped)
+    return spread_on_circle(phases_degrees, 360.0)
+
+
+def inl_lsb(code, amplitude, full_amplitude, full_code=126):
+    """Amplitude INL of a code against the line from zero through full code, in LSB.
+
+    Positive where the code's output lies above the line.
+    """
+    if not full_amplitude > 0:
+        raise MeasureError(f"full-code amplitude {full_amplitude} is not positive")
+    if not 0 < code < full_code:
+        raise MeasureError(f"code {code} is not between zero and full code {full_code}")
+    if not amplitude >= 0:
+        raise MeasureError(f"amplitude {amplitude} of code {code} is not a magnitude")
+    return full_code * amplitude / full_amplitude - code
+
+
+def largest_magnitude(values):
+    if not values:
+        raise MeasureError("no value to take the largest of")
+    return max(abs(value) for value in values)
+
+
+def ratio_error_pct(full_amplitude, half_amplitude, vdd, vdd2):
+    """Per-cell ratio of a VDD2 cell over a VDD cell against the supply ratio, in percent.
+
+    Full code puts every cell on VDD2 and code 63 every cell on VDD, so their
+    amplitudes stand for one cell of each kind.
+    """
+    if not (full_amplitude > 0 and half_amplitude > 0 and vdd > 0 and vdd2 > 0):
+        raise MeasureError("amplitudes and supplies must be positive")
+    return 100 * (full_amplitude / half_amplitude / (vdd2 / vdd) - 1)
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level upwards (rising) or downwards, interpolated."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise MeasureError("a waveform needs matching time and values, two samples or more")
+    above = values > level
+    if rising:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def pulse_centres(time, values, level, start, stop):
+    """Midpoints between each rise through level and the next fall, for pulses centred in the window."""
+    rises = crossings(time, values, level, rising=True)
+    falls = crossings(time, values, level, rising=False)
+    centres = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if not later.size:
+            continue
+        centre = (rise + later[0]) / 2
+        if start <= centre < stop:
+            centres.append(centre)
+    return centres
+
+
+def plate_centre(time, plate, plate_level, clock, clock_level, start, stop, period):
+    """Centre of a plate's pulses after the clock's rising edge, averaged over the window.
+
+    Every clock period in the window must hold exactly one plate pulse. The
+    result lies between 0 and one period.
+    """
+    edges = crossings(time, clock, clock_level, rising=True)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if not edges.size:
+        raise MeasureError("the clock has no rising edge in the window")
+    centres = pulse_centres(time, plate, plate_level, start, stop)
+    if len(centres) != edges.size:
+        raise MeasureError(f"{len(centres)} plate pulses against {edges.size} clock periods in the window")
+    offsets = _unwrap([(centre - edges[0]) % period for centre in centres], period)
+    return float(numpy.mean(offsets)) % period
 
 
 class TrimProcedure:

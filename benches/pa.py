@@ -1,46 +1,59 @@
-"""Trim search, full-code and back-off figures of the whole macro on transistors.
+"""Trim search, full-code, back-off and linearity figures of the whole macro on transistors.
 
-Each trim code gets one run at full code. The run gives the output power of
-that code (the best-code scan) and the comparator's answers against the
-tester's threshold ladder (the procedure), so both come from the same eight
-runs. Codes 89 and 63, and at the nominal typical run codes 16 and 32, are then
-run at the trim code that the procedure picked.
+The whole circuit is loaded once into the ngspice library, and each analysis
+changes only source values (trim code, envelope code, tester ladder and
+strobes), so the kit's subcircuits are expanded once a run.
+
+The pa runs hold one fixed code in each analysis. EN and HI come from level
+sources through the same buffer cells that carry the decoder's outputs in the
+staircase and chip benches, which exercise the decoder itself. The decoder
+cannot run here: its Icarus image in d_cosim serves only one analysis a
+process.
 """
 
 import math
 import os
-import resource
-import subprocess
 import sys
 
 import measure
+import simulator
 
 CARRIER = 2.4e9
 PERIOD = 1 / CARRIER
 ROOT = os.getcwd()
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STANDARD_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+HARNESS = os.path.join(ROOT, "benches", "harness_digital.spice")
 
 # Run timing, in carrier cycles
-SETTLED = 4            # full code settled, power window of the trim runs starts here
-CODE_SETTLED = 6       # back-off codes settle later than full code after start-up
-WINDOW = 2             # cycles in the power and phase windows
+SETTLED = 4            # power window of the trim runs
+CODE_SETTLED = 6       # window of the code runs, the same for every code
+WINDOW = 2
+CODE_TAIL = 0.25       # lets the window's last plate pulse end inside the run
 DETECTOR_RESET_END = 1
 FIRST_STROBE = 7
 STROBE_CYCLES = 2
-FIRST_CODE_STROBES = 12
-LATER_STROBES = 1
-MORE_STROBES = 4
+MOST_STROBES = 24
+STEP = 1e-12
+MAX_STEP = 5e-12
 
 # Tester threshold ladder. The coarse steps span the detector's full-code level
 # from ss_cold (about 0.33 V) to ff_hot (about 0.47 V).
 THRESHOLD_FLOOR = 0.28
 THRESHOLD_COARSE_STEP = 0.020
 THRESHOLD_FINE_STEP = 0.010
+THRESHOLD_IDLE = 0.6
 
 FULL_CODE = 126
 BACKOFF_CODES = {"3db": 89, "6db": 63}
+INL_CODES = [89, 63, 32]
+TYPICAL_CODES = [16]
 AMPM_CODES = [16, 32, 63, 126]
+PLATE_CODES = [16, 63, 89, 126]
+
+# Saved plates: cell 0 belongs to U0 (bit 2), cell 59 to U14 (bit 16)
+PLATES = {"u0": ("xpa.xcore.p[0]", 2), "u14": ("xpa.xcore.p[59]", 16)}
+UNIT_BITS = 17
 
 
 class Corner:
@@ -56,85 +69,89 @@ class Corner:
         except (KeyError, ValueError) as error:
             raise measure.MeasureError(f"signoff environment incomplete: {error}")
         self.seed = environment.get("SIGNOFF_SEED", "")
-        self.cycles = 0
-        self.cpu_seconds = 0.0
 
 
-def code_bits(code):
-    return [(code >> bit) & 1 for bit in range(6, -1, -1)]
+def unit_bits(weight):
+    """Unit bits of an array weight: B0, B1, then the first weight // 4 unary units."""
+    if not 0 <= weight <= 63:
+        raise measure.MeasureError(f"array weight {weight} is outside 0 to 63")
+    units = weight >> 2
+    return [weight & 1, (weight >> 1) & 1] + [1 if unit < units else 0 for unit in range(15)]
+
+
+def enables(code):
+    """EN and HI bits, bit 0 first, of an envelope code by the improved class-G sequence."""
+    if not 0 <= code <= 127:
+        raise measure.MeasureError(f"code {code} is outside 0 to 127")
+    code = min(code, FULL_CODE)
+    if code <= 63:
+        return unit_bits(code), [0] * UNIT_BITS
+    return [1] * UNIT_BITS, unit_bits(code - 63)
 
 
 def strobe_times(count):
     return [(FIRST_STROBE + STROBE_CYCLES * index) * PERIOD for index in range(count)]
 
 
-def threshold_wave(levels):
+def decision_time(index):
+    """CMPO is read just before the next strobe."""
+    return strobe_times(index + 1)[index] + (STROBE_CYCLES - 0.1) * PERIOD
+
+
+def threshold_points(levels):
     """PWL of the ladder: each step is set one cycle before its strobe."""
     points = [(0.0, levels[0])]
     for level, strobe in zip(levels, strobe_times(len(levels))):
         change = strobe - PERIOD
         points.append((change, points[-1][1]))
         points.append((change + 20e-12, level))
-    return " ".join(f"{time:.6g} {level:.5f}" for time, level in points)
+    return points
 
 
-def strobe_wave(count):
+def strobe_points(count, high):
     points = [(0.0, 0.0)]
     for strobe in strobe_times(count):
-        points += [(strobe, 0.0), (strobe + 30e-12, 1.0), (strobe + PERIOD, 1.0), (strobe + PERIOD + 30e-12, 0.0)]
-    return " ".join(f"{time:.6g} {level:g}" for time, level in points)
+        points += [(strobe, 0.0), (strobe + 30e-12, high), (strobe + PERIOD, high), (strobe + PERIOD + 30e-12, 0.0)]
+    return points
 
 
-def harness(folder):
-    """The decoder harness, its images linked into the run folder.
-
-    ngspice lowers the case of d_cosim's arguments, so the images are reached
-    through lower-case links beside the deck.
-    """
-    with open(os.path.join(ROOT, "benches", "harness_digital.spice")) as handle:
-        text = handle.read()
-    for image in ("lynsa_decoder", "staircase", "chip"):
-        target = os.path.join(ROOT, "build", "tb", f"{image}.vvp")
-        if not os.path.isfile(target):
-            raise measure.MeasureError(f"{target} is missing, run make decoder")
-        link = os.path.join(folder, f"cosim_{image}.vvp")
-        if not os.path.islink(link):
-            os.symlink(target, link)
-        text = text.replace(f"$ROOT/build/tb/{image}.vvp", f"cosim_{image}.vvp")
-    if "$ROOT" in text:
-        raise measure.MeasureError("harness_digital.spice names a file this bench does not link")
-    path = os.path.join(folder, "harness_digital.spice")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+def pwl_vector(points):
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise measure.MeasureError("PWL times must rise")
+    return "[ " + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + " ]"
 
 
-def deck(corner, name, code, trim, levels, cycles):
-    bits = range(16, -1, -1)
-    enables = " ".join(f"en{bit}" for bit in bits)
-    highs = " ".join(f"hi{bit}" for bit in bits)
-    code_sources = "\n".join(
-        f"vcode{6 - index} code{6 - index} 0 {value * corner.vdrv}" for index, value in enumerate(code_bits(code)))
-    trim_sources = "\n".join(
-        f"vtrim{bit} trim_source{bit} 0 {((trim >> bit) & 1) * corner.vdrv}\nrtrim{bit} trim_source{bit} trim{bit} 1k"
-        for bit in range(3))
-    saves = "out carrier_source cmpo vvdd#branch vvdd2#branch vvdrv#branch"
-    strobe_lines = ""
-    if levels:
-        strobe_lines = f"""vstrobe strobe_source 0 pwl({strobe_wave(len(levels)).replace(' 1 ', f' {corner.vdrv} ')})
-rstrobe strobe_source cmpck 50
-vthreshold threshold_source 0 pwl({threshold_wave(levels)})
-rthreshold threshold_source thr 200"""
-    else:
-        strobe_lines = "vstrobe cmpck 0 0\nvthreshold thr 0 0.6"
-    return f"""Lynsa pa run {name}: code {code}, trim {trim}
+def buffer_subcircuit():
+    """The decoder's output buffers, as the harness defines them."""
+    try:
+        with open(HARNESS) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {HARNESS}: {error}")
+    begin = [index for index, line in enumerate(lines) if line.startswith(".subckt lynsa_decoder_buffers ")]
+    if len(begin) != 1:
+        raise measure.MeasureError(f"{HARNESS} has no single lynsa_decoder_buffers")
+    end = next((index for index in range(begin[0], len(lines)) if lines[index].startswith(".ends")), None)
+    if end is None:
+        raise measure.MeasureError(f"lynsa_decoder_buffers in {HARNESS} does not end")
+    return "\n".join(lines[begin[0]:end + 1])
+
+
+def deck(corner):
+    bits = range(UNIT_BITS - 1, -1, -1)
+    levels = " ".join(f"en_level{bit}" for bit in bits) + " " + " ".join(f"hi_level{bit}" for bit in bits)
+    lines = " ".join(f"en{bit}" for bit in bits) + " " + " ".join(f"hi{bit}" for bit in bits)
+    level_sources = "\n".join(f"v{kind}_level{bit} {kind}_level{bit} 0 0" for kind in ("en", "hi") for bit in bits)
+    trim_sources = "\n".join(f"vtrim{bit} trim_source{bit} 0 0\nrtrim{bit} trim_source{bit} trim{bit} 1k"
+                             for bit in range(3))
+    plates = " ".join(f"v({net})" for net, _ in PLATES.values())
+    return f"""Lynsa pa bench: one circuit, trim, code and tester ladder altered between analyses
 .include {corner.header}
 .include {corner.netlist}
 .include {STANDARD_CELLS}
-.include {harness(corner.folder)}
 .include {ROOT}/spice/lynsa_pa.spice
 .include {ROOT}/spice/lynsa_load.spice
-.options num_threads=1
+.options num_threads=1 klu
 
 * supplies
 vvdd vdd 0 {corner.vdd}
@@ -145,75 +162,129 @@ vvdrv vdrv 0 {corner.vdrv}
 vcarrier carrier_source 0 pulse(0 {corner.vdrv} 0 25p 25p {PERIOD / 2 - 25e-12:.6g} {PERIOD:.6g})
 rcarrier carrier_source ckin 50
 
-* decoder: reset on the first code clock edge, the code loaded on the second
-{code_sources}
-vcode_clock clkc 0 pwl(0 0 0.1n 0 0.15n {corner.vdrv} 0.2n {corner.vdrv} 0.25n 0 0.3n 0 0.35n {corner.vdrv})
-vreset rstn 0 pwl(0 0 0.22n 0 0.27n {corner.vdrv})
-xdecoder clkc rstn code6 code5 code4 code3 code2 code1 code0 {enables} {highs} vdrv 0 lynsa_decoder_cosim
+* EN and HI levels through the decoder's output buffers
+{level_sources}
+xbuffers {levels}
++ {lines} vdrv 0 lynsa_decoder_buffers
+{buffer_subcircuit()}
 
 * tester
 {trim_sources}
 vdetector_reset pdrst_source 0 pwl(0 {corner.vdrv} {DETECTOR_RESET_END * PERIOD:.6g} {corner.vdrv} {DETECTOR_RESET_END * PERIOD + 30e-12:.6g} 0)
 rdetector_reset pdrst_source pdrst 50
-{strobe_lines}
+vstrobe strobe_source 0 pwl(0 0 1 0)
+rstrobe strobe_source cmpck 50
+vthreshold threshold_source 0 pwl(0 {THRESHOLD_IDLE} 1 {THRESHOLD_IDLE})
+rthreshold threshold_source thr 200
 
-* macro and output network
-xpa {enables}
-+ {highs}
-+ ckin trim2 trim1 trim0 pdrst cmpck thr cmpo top out vdd vdd2 vdrv 0 lynsa_pa
+* macro and output network, the tuning bank on the L-match's shunt node
+xpa {lines}
++ ckin trim2 trim1 trim0 pdrst cmpck thr cmpo top out out vdd vdd2 vdrv 0 lynsa_pa
 xload top out 0 lynsa_load
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {saves}
-tran 1p {cycles * PERIOD + 10e-12:.6g} 0 5p
-if length(time) lt 10
-  quit 1
-end
-wrdata {name}.txt v(out) v(carrier_source) v(cmpo) vvdd#branch vvdd2#branch vvdrv#branch
-quit 0
-.endc
+.save v(out) v(carrier_source) v(cmpo) i(vvdd) i(vvdd2) i(vvdrv) {plates}
 .end
 """
 
 
-def simulate(corner, name, code, trim, levels=()):
-    strobes = len(levels)
-    cycles = CODE_SETTLED + WINDOW if not strobes else FIRST_STROBE + STROBE_CYCLES * strobes
-    corner.cycles += cycles
-    path = os.path.join(corner.folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(corner, name, code, trim, levels, cycles))
-    log = os.path.join(corner.folder, f"{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.cpu_seconds += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed on {name}, see {log}")
-    table = measure.read_table(os.path.join(corner.folder, f"{name}.txt"))
-    return Run(corner, table, strobes)
+class Bench:
+    """The circuit in the library, with what each analysis costs."""
+
+    VECTORS = ["out", "carrier_source", "cmpo", "vvdd#branch", "vvdd2#branch", "vvdrv#branch"]
+
+    def __init__(self, corner, session):
+        self.corner = corner
+        self.session = session
+        self.cycles = 0.0
+        self.analysis_cpu_seconds = 0.0
+        self.analyses = 0
+        path = os.path.join(corner.folder, "pa.sp")
+        with open(path, "w") as handle:
+            handle.write(deck(corner))
+        # The library reads no .spiceinit, so the settings that signoff gives its own decks are set here.
+        for setting in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"):
+            session.command(setting)
+        session.load(path)
+        session.command("rusage all")
+
+    def set_code(self, code):
+        enable_bits, high_bits = enables(code)
+        for kind, bits in (("en", enable_bits), ("hi", high_bits)):
+            for bit, value in enumerate(bits):
+                self.session.command(f"alter @v{kind}_level{bit}[dc] = {value * self.corner.vdrv}")
+
+    def set_trim(self, trim):
+        for bit in range(3):
+            self.session.command(f"alter @vtrim{bit}[dc] = {((trim >> bit) & 1) * self.corner.vdrv}")
+
+    def set_ladder(self, levels):
+        if levels:
+            threshold = threshold_points(levels)
+            strobe = strobe_points(len(levels), self.corner.vdrv)
+        else:
+            threshold = [(0.0, THRESHOLD_IDLE), (1.0, THRESHOLD_IDLE)]
+            strobe = [(0.0, 0.0), (1.0, 0.0)]
+        self.session.command(f"alter @vthreshold[pwl] = {pwl_vector(threshold)}")
+        self.session.command(f"alter @vstrobe[pwl] = {pwl_vector(strobe)}")
+
+    def _timed(self, action, *arguments, **options):
+        before = simulator.cpu_seconds()
+        paused = action(*arguments, **options)
+        self.analysis_cpu_seconds += simulator.cpu_seconds() - before
+        return paused
+
+    def _count(self):
+        self.cycles += self.session.vector("time")[-1] / PERIOD
+        self.analyses += 1
+        self.session.command("rusage all")
+
+    def trim_run(self, trim, levels):
+        """Full code at one trim code, strobing the ladder until CMPO first reads low."""
+        self.set_code(FULL_CODE)
+        self.set_trim(trim)
+        self.set_ladder(levels)
+        stop = decision_time(len(levels) - 1) + 10e-12
+        decisions = []
+        paused = self._timed(self.session.transient, STEP, stop, MAX_STEP, pause=decision_time(0))
+        while True:
+            table = self.session.table(self.VECTORS)
+            decisions.append(measure.value_at(table["time"], table["cmpo"], decision_time(len(decisions)))
+                             > self.corner.vdrv / 2)
+            if not decisions[-1] or len(decisions) == len(levels):
+                break
+            if not paused:
+                raise measure.MeasureError(f"trim {trim}: the analysis ended before strobe {len(decisions)}")
+            paused = self._timed(self.session.resume, stop, pause=decision_time(len(decisions)))
+        self._count()
+        return Run(self.corner, table, SETTLED), decisions
+
+    def code_run(self, code, trim):
+        self.set_code(code)
+        self.set_trim(trim)
+        self.set_ladder([])
+        stop = (CODE_SETTLED + WINDOW + CODE_TAIL) * PERIOD
+        self._timed(self.session.transient, STEP, stop, MAX_STEP)
+        table = self.session.table(self.VECTORS + [net for net, _ in PLATES.values()])
+        self._count()
+        return Run(self.corner, table, CODE_SETTLED, code)
 
 
 class Run:
-    def __init__(self, corner, table, strobes):
+    def __init__(self, corner, table, settled, code=FULL_CODE):
         time = table["time"]
-        start = (SETTLED if strobes else CODE_SETTLED) * PERIOD
-        stop = start + WINDOW * PERIOD
-        self.pout = measure.mean(time, table["v(out)"] ** 2 / 50, start, stop)
-        self.p_vdd = -corner.vdd * measure.mean(time, table["vvdd#branch"], start, stop)
-        self.p_vdd2 = -corner.vdd2 * measure.mean(time, table["vvdd2#branch"], start, stop)
-        self.p_vdrv = -corner.vdrv * measure.mean(time, table["vvdrv#branch"], start, stop)
-        output = measure.phasor(time, table["v(out)"], CARRIER, start, WINDOW)
-        clock = measure.phasor(time, table["v(carrier_source)"], CARRIER, start, WINDOW)
+        self.corner = corner
+        self.code = code
+        self.table = table
+        self.start = settled * PERIOD
+        self.stop = self.start + WINDOW * PERIOD
+        self.pout = measure.mean(time, table["out"] ** 2 / 50, self.start, self.stop)
+        self.p_vdd = -corner.vdd * measure.mean(time, table["vvdd#branch"], self.start, self.stop)
+        self.p_vdd2 = -corner.vdd2 * measure.mean(time, table["vvdd2#branch"], self.start, self.stop)
+        self.p_vdrv = -corner.vdrv * measure.mean(time, table["vvdrv#branch"], self.start, self.stop)
+        output = measure.phasor(time, table["out"], CARRIER, self.start, WINDOW)
+        clock = measure.phasor(time, table["carrier_source"], CARRIER, self.start, WINDOW)
+        self.amplitude = abs(output)
         self.phase = math.degrees(math.atan2((output / clock).imag, (output / clock).real))
-        # The comparator's answer is read just before the next strobe.
-        self.decisions = [measure.value_at(time, table["v(cmpo)"], strobe + (STROBE_CYCLES - 0.1) * PERIOD)
-                          > corner.vdrv / 2 for strobe in strobe_times(strobes)]
 
     @property
     def drain_efficiency(self):
@@ -222,66 +293,121 @@ class Run:
             raise measure.MeasureError(f"drain power {supply} W is not positive")
         return 100 * self.pout / supply
 
+    def plate_centres(self):
+        """Centre of each saved plate that this code enables, against the carrier's rising edge."""
+        enable_bits, high_bits = enables(self.code)
+        centres = {}
+        for unit, (net, bit) in PLATES.items():
+            if not enable_bits[bit]:
+                continue
+            supply = self.corner.vdd2 if high_bits[bit] else self.corner.vdd
+            if net not in self.table:
+                raise measure.MeasureError(f"plate {net} was not read")
+            centres[unit] = measure.plate_centre(self.table["time"], self.table[net], supply / 2,
+                                                 self.table["carrier_source"], self.corner.vdrv / 2,
+                                                 self.start, self.stop, PERIOD)
+        return centres
 
-def main():
-    corner = Corner(os.environ)
-    nominal = corner.name == "tt" and not corner.seed
 
-    # procedure and best-code scan
+def procedure_and_scan(bench):
     procedure = measure.TrimProcedure(THRESHOLD_FLOOR, THRESHOLD_COARSE_STEP, THRESHOLD_FINE_STEP)
     scan = {}
     strobes_spent = 0
     for trim in range(8):
-        count = FIRST_CODE_STROBES if procedure.best_code is None else LATER_STROBES
-        run = simulate(corner, f"trim{trim}", FULL_CODE, trim, procedure.ladder(0, count))
-        decisions = run.decisions
-        while all(decisions):
-            # a code above the best needs a longer ladder: run again from where it stopped
-            more = simulate(corner, f"trim{trim}_from{len(decisions)}", FULL_CODE, trim,
-                            procedure.ladder(len(decisions), MORE_STROBES))
-            decisions = decisions + more.decisions
+        run, decisions = bench.trim_run(trim, procedure.ladder(0, MOST_STROBES))
         strobes_spent += measure.strobes_needed(decisions)
         procedure.record(trim, decisions)
         scan[trim] = run
     if procedure.best_code is None:
         raise measure.MeasureError("the ladder starts above every trim code's detector level")
+    return procedure.best_code, scan, strobes_spent
 
-    picked = procedure.best_code
+
+def scan_figures(picked, scan, strobes_spent):
     best = max(scan, key=lambda trim: scan[trim].pout)
-    full = scan[picked]
-    for trim, run in scan.items():
-        print(f"p_trim{trim}_dbm = {measure.dbm(run.pout):.3f}")
-    print(f"picked_trim = {picked}")
-    print(f"best_trim = {best}")
-    print(f"strobes = {strobes_spent}")
-    print(f"trim_loss_db = {measure.dbm(scan[best].pout) - measure.dbm(full.pout):.3f}")
-    print(f"pout_dbm = {measure.dbm(full.pout):.3f}")
-    print(f"de_pct = {full.drain_efficiency:.2f}")
-    print(f"ptotal_mw = {(full.p_vdd + full.p_vdd2 + full.p_vdrv) * 1e3:.2f}")
-    print(f"pvdrv_mw = {full.p_vdrv * 1e3:.2f}")
+    figures = [f"p_trim{trim}_dbm = {measure.dbm(run.pout):.3f}" for trim, run in sorted(scan.items())]
+    figures.append(f"picked_trim = {picked}")
+    figures.append(f"best_trim = {best}")
+    figures.append(f"strobes = {strobes_spent}")
+    figures.append(f"trim_loss_db = {measure.dbm(scan[best].pout) - measure.dbm(scan[picked].pout):.3f}")
+    return figures
 
-    # back-off efficiency at the picked trim code
-    backoff = {}
+
+def code_figures(corner, codes, nominal):
+    """Figures of the code runs at the picked trim, all from the same window."""
+    needed = [FULL_CODE] + INL_CODES + (TYPICAL_CODES if nominal else [])
+    missing = [code for code in needed if code not in codes]
+    if missing:
+        raise measure.MeasureError(f"codes {missing} were not run")
+    full = codes[FULL_CODE]
+    figures = [f"pout_dbm = {measure.dbm(full.pout):.3f}",
+               f"de_pct = {full.drain_efficiency:.2f}",
+               f"ptotal_mw = {(full.p_vdd + full.p_vdd2 + full.p_vdrv) * 1e3:.2f}",
+               f"pvdrv_mw = {full.p_vdrv * 1e3:.2f}"]
+
+    # back-off efficiency
     for label, code in BACKOFF_CODES.items():
-        backoff[code] = simulate(corner, f"code{code}", code, picked)
-        print(f"de_ratio_{label} = {backoff[code].drain_efficiency / full.drain_efficiency:.3f}")
-        print(f"de_{code}_pct = {backoff[code].drain_efficiency:.2f}")
+        figures.append(f"de_ratio_{label} = {codes[code].drain_efficiency / full.drain_efficiency:.3f}")
+        figures.append(f"de_{code}_pct = {codes[code].drain_efficiency:.2f}")
 
-    # AM-PM from an eighth of full scale, nominal typical run only
+    # amplitude INL against the line through full code
+    for code in sorted(codes):
+        figures.append(f"amplitude_{code}_mv = {codes[code].amplitude * 1e3:.2f}")
+    inl = {code: measure.inl_lsb(code, codes[code].amplitude, full.amplitude) for code in needed[1:]}
+    for code in sorted(inl):
+        figures.append(f"inl_{code}_lsb = {inl[code]:.3f}")
+    figures.append(f"inl_max_lsb = {measure.largest_magnitude(list(inl.values())):.3f}")
+    ratio = measure.ratio_error_pct(full.amplitude, codes[63].amplitude, corner.vdd, corner.vdd2)
+    figures.append(f"ratio_error_pct = {ratio:.2f}")
+
+    # phase, and AM-PM from an eighth of full scale at tt
+    for code in sorted(codes):
+        figures.append(f"phase_{code}_deg = {codes[code].phase:.2f}")
     if nominal:
-        phases = {FULL_CODE: full.phase, 63: backoff[63].phase}
-        for code in AMPM_CODES:
-            if code not in phases:
-                phases[code] = simulate(corner, f"code{code}", code, picked).phase
-        for code in AMPM_CODES:
-            print(f"phase_{code}_deg = {phases[code]:.2f}")
-        print(f"ampm_deg = {measure.phase_spread([phases[code] for code in AMPM_CODES]):.2f}")
-    print(f"carrier_cycles = {corner.cycles}")
-    print(f"cpu_seconds_per_cycle = {corner.cpu_seconds / corner.cycles:.2f}")
+        figures.append(f"ampm_deg = {measure.phase_spread([codes[code].phase for code in AMPM_CODES]):.2f}")
+
+        # plate-crossing centres under the real load
+        centres = []
+        for code in PLATE_CODES:
+            for unit, centre in sorted(codes[code].plate_centres().items()):
+                figures.append(f"plate_{unit}_{code}_ps = {centre * 1e12:.2f}")
+                centres.append(centre)
+        figures.append(f"plate_shift_ps = {measure.spread_on_circle(centres, PERIOD) * 1e12:.2f}")
+    return figures
+
+
+def main():
+    corner = Corner(os.environ)
+    nominal = corner.name == "tt"
+    start_cpu = simulator.cpu_seconds()
+
+    with simulator.Simulator(os.path.join(corner.folder, "ngspice.log")) as session:
+        bench = Bench(corner, session)
+        setup_cpu = simulator.cpu_seconds() - start_cpu
+
+        # procedure and best-code scan
+        picked, scan, strobes_spent = procedure_and_scan(bench)
+
+        # Codes at the picked trim, each from its own analysis. Seeded runs judge only the trim loss.
+        codes = {}
+        if not corner.seed:
+            for code in [FULL_CODE] + INL_CODES + (TYPICAL_CODES if nominal else []):
+                codes[code] = bench.code_run(code, picked)
+
+    figures = scan_figures(picked, scan, strobes_spent)
+    if not corner.seed:
+        figures += code_figures(corner, codes, nominal)
+    figures.append(f"carrier_cycles = {bench.cycles:.1f}")
+    figures.append(f"analyses = {bench.analyses}")
+    figures.append(f"setup_cpu_seconds = {setup_cpu:.1f}")
+    figures.append(f"cpu_seconds = {simulator.cpu_seconds() - start_cpu:.1f}")
+    figures.append(f"cpu_seconds_per_cycle = {bench.analysis_cpu_seconds / bench.cycles:.2f}")
+    # Figures go out only once every analysis has passed, so a run that stops early prints none.
+    print("\n".join(figures))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, simulator.SimulatorError) as error:
         sys.exit(f"pa: {error}")

@@ -1,7 +1,7 @@
 * Lynsa macro: every analog block, connected
 .subckt lynsa_pa EN16 EN15 EN14 EN13 EN12 EN11 EN10 EN9 EN8 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0
 + HI16 HI15 HI14 HI13 HI12 HI11 HI10 HI9 HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0
-+ CKIN TRIM2 TRIM1 TRIM0 PDRST CMPCK THR CMPO TOP RFSNS VDD VDD2 VDRV VSS
++ CKIN TRIM2 TRIM1 TRIM0 PDRST CMPCK THR CMPO TOP TUNE RFSNS VDD VDD2 VDRV VSS
 
 * phase clock
 xclock CKIN ck16 ck15 ck14 ck13 ck12 ck11 ck10 ck9 ck8 ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 VDRV VSS lynsa_clktree

@@ -100,6 +100,141 @@ class Spread(unittest.TestCase):
         self.assertAlmostEqual(measure.phase_spread([2.0, 10.0, 6.0]), 8.0)
 
 
+class Linearity(unittest.TestCase):
+    def test_code_on_the_line(self):
+        self.assertAlmostEqual(measure.inl_lsb(63, 0.5, 1.0), 0.0)
+
+    def test_sign_above_and_below_the_line(self):
+        self.assertAlmostEqual(measure.inl_lsb(63, 0.51, 1.0), 1.26)
+        self.assertAlmostEqual(measure.inl_lsb(63, 0.49, 1.0), -1.26)
+
+    def test_scale_in_lsb(self):
+        # Code 63 at a quarter of full scale lies 31.5 codes below the line.
+        self.assertAlmostEqual(measure.inl_lsb(63, 0.25, 1.0), -31.5)
+        self.assertAlmostEqual(measure.inl_lsb(16, 0.1145, 0.7705), 126 * 0.1145 / 0.7705 - 16)
+
+    def test_garbled_inputs_fail(self):
+        for code, amplitude, full in [(63, 0.5, 0.0), (63, 0.5, float("nan")), (126, 1.0, 1.0), (0, 0.0, 1.0),
+                                      (63, -0.5, 1.0), (63, float("nan"), 1.0)]:
+            with self.assertRaises(measure.MeasureError):
+                measure.inl_lsb(code, amplitude, full)
+
+    def test_largest_magnitude_in_both_orders(self):
+        self.assertAlmostEqual(measure.largest_magnitude([0.3, -0.8, 0.5]), 0.8)
+        self.assertAlmostEqual(measure.largest_magnitude([0.5, -0.8, 0.3]), 0.8)
+        self.assertAlmostEqual(measure.largest_magnitude([-0.2, 0.7]), 0.7)
+        self.assertAlmostEqual(measure.largest_magnitude([0.7, -0.2]), 0.7)
+
+    def test_largest_of_nothing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.largest_magnitude([])
+
+    def test_ratio_error_of_the_first_circuit(self):
+        # 0.7705 V at full code and 0.4263 V at code 63: a VDD2 cell gives 1.807 VDD cells
+        self.assertAlmostEqual(measure.ratio_error_pct(0.7705, 0.4263, 0.9, 1.8), -9.63, places=2)
+
+    def test_ratio_error_follows_the_supply_ratio(self):
+        self.assertAlmostEqual(measure.ratio_error_pct(1.98, 1.0, 0.8636, 1.71), 0.0, places=2)
+        self.assertAlmostEqual(measure.ratio_error_pct(2.0, 1.0, 0.9, 1.8), 0.0)
+        self.assertAlmostEqual(measure.ratio_error_pct(2.02, 1.0, 0.9, 1.8), 1.0)
+
+    def test_ratio_error_swapped_amplitudes(self):
+        self.assertAlmostEqual(measure.ratio_error_pct(1.0, 2.02, 0.9, 1.8), 100 * (1 / 2.02 / 2 - 1))
+
+    def test_ratio_error_needs_positive_inputs(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.ratio_error_pct(0.77, 0.0, 0.9, 1.8)
+        with self.assertRaises(measure.MeasureError):
+            measure.ratio_error_pct(0.77, 0.42, 0.9, float("nan"))
+
+
+PERIOD = 1 / CARRIER
+
+
+def trapezoid(time, high, rise_start, rise, fall_start, fall, period=PERIOD):
+    """Periodic pulse: up from rise_start over rise, down from fall_start over fall."""
+    phase = time % period
+    up = numpy.clip((phase - rise_start) / rise, 0, 1)
+    down = numpy.clip((phase - fall_start) / fall, 0, 1)
+    return high * (up - down)
+
+
+class Plate(unittest.TestCase):
+    def waves(self, plate_high=0.9, rise_start=100e-12, fall_start=300e-12, rise=40e-12, fall=10e-12):
+        time = numpy.arange(0, 4 * PERIOD, 0.5e-12)
+        clock = trapezoid(time, 1.8, 0, 25e-12, PERIOD / 2, 25e-12)
+        plate = trapezoid(time, plate_high, rise_start, rise, fall_start, fall)
+        return time, plate, clock
+
+    def centre(self, time, plate, level, clock):
+        return measure.plate_centre(time, plate, level, clock, 0.9, PERIOD, 3 * PERIOD, PERIOD)
+
+    def test_known_centre(self):
+        time, plate, clock = self.waves()
+        # crossings at 120 ps and 305 ps, clock edge at 12.5 ps
+        self.assertAlmostEqual(self.centre(time, plate, 0.45, clock) * 1e12, 212.5 - 12.5, places=1)
+
+    def test_level_is_half_the_plate_supply(self):
+        time, plate, clock = self.waves(plate_high=1.8)
+        self.assertAlmostEqual(self.centre(time, plate, 0.9, clock) * 1e12, 200.0, places=1)
+        # a quarter of the swing: 110 ps on the slow rise, 307.5 ps on the fast fall
+        self.assertAlmostEqual(self.centre(time, plate, 0.45, clock) * 1e12, 196.25, places=1)
+
+    def test_swapped_edges_move_half_a_period(self):
+        time, plate, clock = self.waves()
+        inverted = 0.9 - plate
+        expected = (200e-12 + PERIOD / 2) % PERIOD
+        self.assertAlmostEqual(self.centre(time, inverted, 0.45, clock), expected, delta=1.5e-12)
+
+    def test_later_plate_has_later_centre(self):
+        time, early, clock = self.waves(rise_start=100e-12, fall_start=300e-12)
+        _, late, _ = self.waves(rise_start=110e-12, fall_start=310e-12)
+        shift = self.centre(time, late, 0.45, clock) - self.centre(time, early, 0.45, clock)
+        self.assertAlmostEqual(shift * 1e12, 10.0, places=1)
+
+    def test_centre_past_one_period(self):
+        time, _, clock = self.waves()
+        plate = trapezoid(time - 350e-12, 0.9, 0.0, 40e-12, 200e-12, 10e-12)
+        # crossings at 370 and 555 ps, so the centre lies 450 ps after an edge
+        self.assertAlmostEqual(self.centre(time, plate, 0.45, clock) * 1e12, 450 - PERIOD * 1e12, places=1)
+
+    def test_plate_that_never_crosses_fails(self):
+        time, plate, clock = self.waves(plate_high=0.9)
+        with self.assertRaises(measure.MeasureError):
+            self.centre(time, plate, 0.95, clock)
+
+    def test_extra_pulse_fails(self):
+        time, plate, clock = self.waves()
+        double = numpy.maximum(plate, trapezoid(time, 0.9, 0.0, 10e-12, 50e-12, 10e-12))
+        with self.assertRaises(measure.MeasureError):
+            self.centre(time, double, 0.45, clock)
+
+    def test_clock_without_edges_fails(self):
+        time, plate, _ = self.waves()
+        with self.assertRaises(measure.MeasureError):
+            self.centre(time, plate, 0.45, numpy.zeros(time.shape))
+
+    def test_spread_across_the_period_boundary(self):
+        spread = measure.spread_on_circle([PERIOD - 3e-12, 2e-12, PERIOD - 1e-12], PERIOD)
+        self.assertAlmostEqual(spread * 1e12, 5.0, places=6)
+
+    def test_spread_in_both_orders(self):
+        self.assertAlmostEqual(measure.spread_on_circle([60e-12, 52e-12, 58e-12], PERIOD) * 1e12, 8.0)
+        self.assertAlmostEqual(measure.spread_on_circle([52e-12, 60e-12, 58e-12], PERIOD) * 1e12, 8.0)
+
+
+class Crossings(unittest.TestCase):
+    def test_directions(self):
+        time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+        values = numpy.array([0.0, 1.0, 0.0, 1.0, 0.0])
+        self.assertEqual(list(measure.crossings(time, values, 0.25, rising=True)), [0.25, 2.25])
+        self.assertEqual(list(measure.crossings(time, values, 0.25, rising=False)), [1.75, 3.75])
+
+    def test_unmatched_lengths_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0.0, 1.0], [0.0], 0.5, rising=True)
+
+
 class Trim(unittest.TestCase):
     def procedure(self):
         return measure.TrimProcedure(floor=0.2, coarse_step=0.04, fine_step=0.01)
