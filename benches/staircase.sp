@@ -40,7 +40,7 @@ rthreshold thr_source thr 1k
 * macro and output network
 xpa en16 en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0
 + hi16 hi15 hi14 hi13 hi12 hi11 hi10 hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0
-+ ckin trim2 trim1 trim0 pdrst cmpck thr cmpo top out vdd vdd2 vdrv 0 lynsa_pa
++ ckin trim2 trim1 trim0 pdrst cmpck thr cmpo top out out vdd vdd2 vdrv 0 lynsa_pa
 xload top out 0 lynsa_load
 
 .control

@@ -1,7 +1,7 @@
 * Lynsa macro: every analog block, connected
 .subckt lynsa_pa EN16 EN15 EN14 EN13 EN12 EN11 EN10 EN9 EN8 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0
 + HI16 HI15 HI14 HI13 HI12 HI11 HI10 HI9 HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0
-+ CKIN TRIM2 TRIM1 TRIM0 PDRST CMPCK THR CMPO TOP RFSNS VDD VDD2 VDRV VSS
++ CKIN TRIM2 TRIM1 TRIM0 PDRST CMPCK THR CMPO TOP TUNE RFSNS VDD VDD2 VDRV VSS
 
 * phase clock
 xclock CKIN ck16 ck15 ck14 ck13 ck12 ck11 ck10 ck9 ck8 ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 VDRV VSS lynsa_clktree
@@ -31,7 +31,7 @@ xcore TOP gn16 gn15 gn14 gn13 gn12 gn11 gn10 gn9 gn8 gn7 gn6 gn5 gn4 gn3 gn2 gn1
 + gv16 gv15 gv14 gv13 gv12 gv11 gv10 gv9 gv8 gv7 gv6 gv5 gv4 gv3 gv2 gv1 gv0 VDD VDD2 VSS lynsa_core
 
 * tuning bank
-xtune TOP TRIM2 TRIM1 TRIM0 VDD VDRV VSS lynsa_tune
+xtune TUNE TRIM2 TRIM1 TRIM0 VDD VDRV VSS lynsa_tune
 
 * trim detector
 xdetector RFSNS PDRST peak VDD VDRV VSS lynsa_pkdet

@@ -59,9 +59,9 @@ class TuneDeck(unittest.TestCase):
         self.assertAlmostEqual(figures["step_min_ff"], 130, delta=1.4)
         self.assertAlmostEqual(figures["step_max_ff"], 150, delta=1.4)
         self.assertAlmostEqual(figures["q_min"], 33, delta=0.7)
-        self.assertAlmostEqual(figures["node_min_v"], 0.9 - 0.73*1.8, delta=0.01)
-        self.assertAlmostEqual(figures["node_max_v"], 0.9 + 0.73*1.8, delta=0.01)
-        self.assertAlmostEqual(figures["stress_v"], 0.9 + 0.73*1.8, delta=0.01)
+        self.assertAlmostEqual(figures["node_min_v"], 0.9 - 0.73*1.1, delta=0.01)
+        self.assertAlmostEqual(figures["node_max_v"], 0.9 + 0.73*1.1, delta=0.01)
+        self.assertAlmostEqual(figures["stress_v"], 0.9 + 0.73*1.1, delta=0.01)
 
     def test_worst_last(self):
         self.check(1)
