@@ -31,7 +31,7 @@ xcore TOP gn16 gn15 gn14 gn13 gn12 gn11 gn10 gn9 gn8 gn7 gn6 gn5 gn4 gn3 gn2 gn1
 + gv16 gv15 gv14 gv13 gv12 gv11 gv10 gv9 gv8 gv7 gv6 gv5 gv4 gv3 gv2 gv1 gv0 VDD VDD2 VSS lynsa_core
 
 * tuning bank
-xtune TOP TRIM2 TRIM1 TRIM0 VDD VDRV VSS lynsa_tune
+xtune TUNE TRIM2 TRIM1 TRIM0 VDD VDRV VSS lynsa_tune
 
 * trim detector
 xdetector RFSNS PDRST peak VDD VDRV VSS lynsa_pkdet
