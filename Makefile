@@ -8,10 +8,10 @@ BUILD := build
 CELLS := lynsa_clktree lynsa_predrv lynsa_core lynsa_tune lynsa_pkdet lynsa_cmp
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists decoder test unit signoff clean
+.PHONY: all netlists decoder layout picture test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists decoder
+all: netlists decoder layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,22 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	HOME=$(abspath $(BUILD)/xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD)/cells $< > $(BUILD)/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
+
+# Drawn core, and its picture in doc/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout/lynsa_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/lynsa_core.tcl
+	@mkdir -p $(dir $@) && rm -f $@
+	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/lynsa_core.log 2>&1
+	@test -s $@ || { tail $(BUILD)/layout/lynsa_core.log; exit 1; }
+
+picture: doc/lynsa_core.png
+
+doc/lynsa_core.png: $(LAYOUT) layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
 
 # Unit tests of the measurement code, then every configuration, then the open list
 test: unit signoff

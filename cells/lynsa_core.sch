@@ -10,7 +10,6 @@ T {VDD2 pull-up 7.2 um: 8 ohm for all 63 at tt. Drain efficiency peaks here, wid
 T {Ground switch 3 um: 4.5 ohm for all 63 at tt.} 300 60 0 0 0.25 0.25 {}
 T {VDD pull-up is the low-threshold nfet with its body at VSS. The standard nfet_01v8 reaches} 600 -170 0 0 0.25 0.25 {}
 T {41 kohm um on the last 50 mV at ss_cold, the lvt 7.9 kohm um. 8 um gives 6 ohm for all 63 at tt, 13 ohm at ss_cold.} 600 -150 0 0 0.25 0.25 {}
-T {Estimated wiring: 3 fF a plate, 4 fF a unary gate net, 40 fF on TOP.} 0 260 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 0 {name=p1 lab=TOP}
 C {devices/ipin.sym} 0 -60 0 0 {name=p2 lab=GN[16:0]}
 C {devices/ipin.sym} 0 -20 0 0 {name=p3 lab=GP[16:0]}
@@ -36,21 +35,3 @@ C {devices/lab_pin.sym} 720 -130 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=l13 lab=P[62:0]}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l14 lab=GV[0],GV[1]*2,GV[16]*4,GV[15]*4,GV[14]*4,GV[13]*4,GV[12]*4,GV[11]*4,GV[10]*4,GV[9]*4,GV[8]*4,GV[7]*4,GV[6]*4,GV[5]*4,GV[4]*4,GV[3]*4,GV[2]*4}
-C {devices/capa.sym} 200 200 0 0 {name=CWPLATE[62:0] value=3f m=1}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l15 lab=P[62:0]}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l16 lab=VSS}
-C {devices/capa.sym} 300 200 0 0 {name=CWTOP value=40f m=1}
-C {devices/lab_pin.sym} 300 170 0 0 {name=l17 lab=TOP}
-C {devices/lab_pin.sym} 300 230 0 0 {name=l18 lab=VSS}
-C {devices/capa.sym} 400 200 0 0 {name=CWGN[16:2] value=4f m=1}
-C {devices/lab_pin.sym} 400 170 0 0 {name=l19 lab=GN[16:2]}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l20 lab=VSS}
-C {devices/capa.sym} 460 200 0 0 {name=CWGP[16:2] value=4f m=1}
-C {devices/lab_pin.sym} 460 170 0 0 {name=l21 lab=GP[16:2]}
-C {devices/lab_pin.sym} 460 230 0 0 {name=l22 lab=VSS}
-C {devices/capa.sym} 520 200 0 0 {name=CWGV[16:2] value=4f m=1}
-C {devices/lab_pin.sym} 520 170 0 0 {name=l23 lab=GV[16:2]}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l24 lab=VSS}
-C {devices/capa.sym} 580 200 0 0 {name=CWBIN[5:0] value=2f m=1}
-C {devices/lab_pin.sym} 580 170 0 0 {name=l25 lab=GN[1],GN[0],GP[1],GP[0],GV[1],GV[0]}
-C {devices/lab_pin.sym} 580 230 0 0 {name=l26 lab=VSS}
