@@ -179,7 +179,7 @@ proc track_x {column slot j} {
 # Cu with its plate in metal 3 and top plate under metal 4
 proc cu {ox oy} {
     global cu_left cu_right cu_bottom cu_top plate_via_x plate_bar_y
-    rect m3 [expr {$ox + $plate_via_x - 0.3}] [expr {$oy + $plate_bar_y - 0.1}] [expr {$ox + $cu_right + 0.14}] [expr {$oy + $cu_top + 0.14}]
+    rect m3 [expr {$ox + $plate_via_x - 0.3}] [expr {$oy + min($plate_bar_y - 0.1, $cu_bottom - 0.14)}] [expr {$ox + $cu_right + 0.14}] [expr {$oy + $cu_top + 0.14}]
     rect mimcap [expr {$ox + $cu_left}] [expr {$oy + $cu_bottom}] [expr {$ox + $cu_right}] [expr {$oy + $cu_top}]
     rect mimcc [expr {$ox + $cu_left + 0.2}] [expr {$oy + $cu_bottom + 0.2}] [expr {$ox + $cu_right - 0.2}] [expr {$oy + $cu_top - 0.2}]
     rect m4 [expr {$ox + $cu_left + 0.195}] [expr {$oy + $cu_bottom + 0.195}] [expr {$ox + $cu_right - 0.195}] [expr {$oy + $cu_top - 0.195}]
@@ -271,8 +271,8 @@ proc cell {index row column slot} {
 }
 
 # Array
-snap internal
 load lynsa_core -silent
+units internal
 
 # Sites as {cell row column slot bit}. A unit's slot in its columns' channels
 # is its row pair, and B0 takes a fifth slot.
