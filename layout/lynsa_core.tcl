@@ -292,7 +292,7 @@ proc dummy {column row to_vss} {
     place $column $row
     cu
     via3 [lx $plate_x] [ly $plate_via_y]
-    lrect m4 [expr {$plate_x - 0.165}] [expr {$cu_top - 0.195}] [expr {$cu_left + 0.6}] [expr {$plate_via_y + 0.165}]
+    lrect m4 [expr {min($plate_x - 0.165, $cu_left + 0.195)}] [expr {$cu_top - 0.195}] [expr {max($plate_x + 0.165, $cu_left + 0.6)}] [expr {$plate_via_y + 0.165}]
     if {$to_vss} {
         via2 [lx $plate_x] [ly $plate_via_y]
         lrect m2 $strap_x(VSS) [expr {$plate_via_y - 0.15}] $plate_x [expr {$plate_via_y + 0.15}]
