@@ -5,12 +5,11 @@ V {}
 S {}
 E {}
 T {Cell 62 is B0, cells 61 and 60 are B1, cells 59 down to 0 are U14 down to U0 (unit bit 2 + cell/4).} 0 -260 0 0 0.3 0.3 {}
-T {Cu 15.1 fF: 63 Cu (0.95 pF) into Ropt 20 ohm near series resonance. Cu of 10 fF lets the trim bank reach the power peak but loses 1.2 dB and 4 points of efficiency at ff_hot.} 0 -200 0 0 0.25 0.25 {}
-T {VDD2 pull-up 6 um: its plate reaches the same share of its swing under the tank current as a VDD plate does, so a VDD2 cell counts twice a VDD cell at tt.} 300 -170 0 0 0.25 0.25 {}
-T {Ground switch 2 um: 6 ohm for all 63 at tt. Wider costs gate and plate charge on every cycle, and idle cells sit on it.} 300 60 0 0 0.25 0.25 {}
+T {Cu 15.1 fF: 63 Cu (0.95 pF) behind the series inductor, tuned at the L-match's shunt node by the bank.} 0 -200 0 0 0.25 0.25 {}
+T {VDD2 pull-up 6 um in 2 fingers: a VDD2 plate then keeps the same share of its swing under the tank current as a VDD plate, so a VDD2 cell counts twice a VDD cell at tt. Cut from 7.2 um to reduce gate and plate charge.} 300 -170 0 0 0.25 0.25 {}
+T {Ground switch 2 um: over the 5 ohm budget at ss_cold, but gate and plate charge on every cycle cost more than its resistance. Cut from 3 um with the pull-ups.} 300 60 0 0 0.25 0.25 {}
 T {VDD pull-up is the low-threshold nfet with its body at VSS. The standard nfet_01v8 reaches} 600 -170 0 0 0.25 0.25 {}
-T {41 kohm um on the last 50 mV at ss_cold, the lvt 7.9 kohm um. 4 um balances INL at code 63 against the 6 um pfet at tt; 3 um left code 63 1.8 LSB low.} 600 -150 0 0 0.25 0.25 {}
-T {Estimated wiring: 3 fF a plate, 4 fF a unary gate net, 40 fF on TOP.} 0 260 0 0 0.25 0.25 {}
+T {41 kohm um on the last 50 mV at ss_cold, the lvt 7.9 kohm um. 4 um in 1 finger balances INL at code 63 against the 6 um pfet at tt, where 3 um left code 63 1.8 LSB low.} 600 -150 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 0 {name=p1 lab=TOP}
 C {devices/ipin.sym} 0 -60 0 0 {name=p2 lab=GN[16:0]}
 C {devices/ipin.sym} 0 -20 0 0 {name=p3 lab=GP[16:0]}
@@ -36,21 +35,3 @@ C {devices/lab_pin.sym} 720 -130 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=l13 lab=P[62:0]}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l14 lab=GV[0],GV[1]*2,GV[16]*4,GV[15]*4,GV[14]*4,GV[13]*4,GV[12]*4,GV[11]*4,GV[10]*4,GV[9]*4,GV[8]*4,GV[7]*4,GV[6]*4,GV[5]*4,GV[4]*4,GV[3]*4,GV[2]*4}
-C {devices/capa.sym} 200 200 0 0 {name=CWPLATE[62:0] value=3f m=1}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l15 lab=P[62:0]}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l16 lab=VSS}
-C {devices/capa.sym} 300 200 0 0 {name=CWTOP value=40f m=1}
-C {devices/lab_pin.sym} 300 170 0 0 {name=l17 lab=TOP}
-C {devices/lab_pin.sym} 300 230 0 0 {name=l18 lab=VSS}
-C {devices/capa.sym} 400 200 0 0 {name=CWGN[16:2] value=4f m=1}
-C {devices/lab_pin.sym} 400 170 0 0 {name=l19 lab=GN[16:2]}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l20 lab=VSS}
-C {devices/capa.sym} 460 200 0 0 {name=CWGP[16:2] value=4f m=1}
-C {devices/lab_pin.sym} 460 170 0 0 {name=l21 lab=GP[16:2]}
-C {devices/lab_pin.sym} 460 230 0 0 {name=l22 lab=VSS}
-C {devices/capa.sym} 520 200 0 0 {name=CWGV[16:2] value=4f m=1}
-C {devices/lab_pin.sym} 520 170 0 0 {name=l23 lab=GV[16:2]}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l24 lab=VSS}
-C {devices/capa.sym} 580 200 0 0 {name=CWBIN[5:0] value=2f m=1}
-C {devices/lab_pin.sym} 580 170 0 0 {name=l25 lab=GN[1],GN[0],GP[1],GP[0],GV[1],GV[0]}
-C {devices/lab_pin.sym} 580 230 0 0 {name=l26 lab=VSS}
