@@ -178,17 +178,29 @@ def pulse_centres(time, values, level, start, stop):
 def plate_centre(time, plate, plate_level, clock, clock_level, start, stop, period):
     """Centre of a plate's pulses after the clock's rising edge, averaged over the window.
 
-    Every clock period in the window must hold exactly one plate pulse. The
-    result lies between 0 and one period.
+    No clock period may hold two plate pulses. A pulse centred just before the
+    window's first edge falls outside it, so the window may hold one pulse
+    fewer than clock periods, but never none. The result lies between 0 and
+    one period.
     """
     edges = crossings(time, clock, clock_level, rising=True)
-    edges = edges[(edges >= start) & (edges < stop)]
     if not edges.size:
+        raise MeasureError("the clock has no rising edge")
+    in_window = edges[(edges >= start) & (edges < stop)]
+    if not in_window.size:
         raise MeasureError("the clock has no rising edge in the window")
     centres = pulse_centres(time, plate, plate_level, start, stop)
-    if len(centres) != edges.size:
-        raise MeasureError(f"{len(centres)} plate pulses against {edges.size} clock periods in the window")
-    offsets = _unwrap([(centre - edges[0]) % period for centre in centres], period)
+    if not centres or len(centres) < in_window.size - 1:
+        raise MeasureError(f"{len(centres)} plate pulses against {in_window.size} clock periods in the window")
+    owners = []
+    for centre in centres:
+        before = edges[edges <= centre]
+        if not before.size:
+            raise MeasureError("a plate pulse lies before the first clock edge")
+        owners.append(before[-1])
+    if len(set(owners)) != len(owners):
+        raise MeasureError("two plate pulses in one clock period")
+    offsets = _unwrap([(centre - owner) % period for centre, owner in zip(centres, owners)], period)
     return float(numpy.mean(offsets)) % period
 
 

@@ -260,30 +260,30 @@ C {devices/lab_pin.sym} 1140 1000 0 0 {name=l160 lab=VSS}
 T {2.5 um} 1120 1050 0 0 0.2 0.2 {}
 T {VDD2. high_request_bar is static while the mode holds. It keeps GP off while GV is still on, so the two pull-ups} 0 1200 0 0 0.3 0.3 {}
 T {never conduct together when a mode change meets a clock edge. high_drive is a NOR: its slow rise delays GP's turn-on.} 0 1230 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MHRP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MHRP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l161 lab=VDRV}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l162 lab=high_request_bar}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l163 lab=high}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l164 lab=VDRV}
-T {0.42 um, static gate} 0 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 1400 0 0 {name=MHRP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1 um, static in steady operation, settles within CK's low phase after a mode change} 0 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 1400 0 0 {name=MHRP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 1370 0 0 {name=l165 lab=VDRV}
 C {devices/lab_pin.sym} 180 1430 0 0 {name=l166 lab=high_request_bar}
 C {devices/lab_pin.sym} 140 1400 0 0 {name=l167 lab=mid_drive_bar}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l168 lab=VDRV}
-T {0.42 um} 160 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1400 0 0 {name=MHRN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1 um} 160 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1400 0 0 {name=MHRN1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 1370 0 0 {name=l169 lab=high_request_bar}
 C {devices/lab_pin.sym} 340 1430 0 0 {name=l170 lab=high_request_down}
 C {devices/lab_pin.sym} 300 1400 0 0 {name=l171 lab=high}
 C {devices/lab_pin.sym} 340 1400 0 0 {name=l172 lab=VSS}
-T {0.42 um} 320 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=MHRN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.5 um in series, drives a 6 um NOR input} 320 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=MHRN2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1370 0 0 {name=l173 lab=high_request_down}
 C {devices/lab_pin.sym} 500 1430 0 0 {name=l174 lab=VSS}
 C {devices/lab_pin.sym} 460 1400 0 0 {name=l175 lab=mid_drive_bar}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l176 lab=VSS}
-T {0.42 um} 480 1450 0 0 0.2 0.2 {}
+T {1.5 um} 480 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1400 0 0 {name=MHDP1 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1370 0 0 {name=l177 lab=VDRV}
 C {devices/lab_pin.sym} 660 1430 0 0 {name=l178 lab=high_drive_up}
@@ -322,30 +322,30 @@ C {devices/lab_pin.sym} 1460 1400 0 0 {name=l200 lab=VSS}
 T {4 um, GP falls in about 80 ps into four 6 um pfets and their wiring} 1440 1470 0 0 0.2 0.2 {}
 T {VDD. mid_request_bar keeps GV off while GP is low. The extra inverter puts GV's edges about 10 ps after GP's would be,} 0 1600 0 0 0.3 0.3 {}
 T {because a VDD2 plate swings twice as far through its switches and crosses its midpoint later.} 0 1630 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MMRP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MMRP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l201 lab=VDRV}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l202 lab=mid_request_bar}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l203 lab=high_bar}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l204 lab=VDRV}
-T {0.42 um, static gate} 0 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 1800 0 0 {name=MMRP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1 um, as high_request_bar} 0 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 1800 0 0 {name=MMRP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 1770 0 0 {name=l205 lab=VDRV}
 C {devices/lab_pin.sym} 180 1830 0 0 {name=l206 lab=mid_request_bar}
 C {devices/lab_pin.sym} 140 1800 0 0 {name=l207 lab=GP}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l208 lab=VDRV}
-T {0.42 um} 160 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1800 0 0 {name=MMRN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1 um} 160 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1800 0 0 {name=MMRN1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 1770 0 0 {name=l209 lab=mid_request_bar}
 C {devices/lab_pin.sym} 340 1830 0 0 {name=l210 lab=mid_request_down}
 C {devices/lab_pin.sym} 300 1800 0 0 {name=l211 lab=high_bar}
 C {devices/lab_pin.sym} 340 1800 0 0 {name=l212 lab=VSS}
-T {0.42 um} 320 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1800 0 0 {name=MMRN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.5 um in series} 320 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1800 0 0 {name=MMRN2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1770 0 0 {name=l213 lab=mid_request_down}
 C {devices/lab_pin.sym} 500 1830 0 0 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 460 1800 0 0 {name=l215 lab=GP}
 C {devices/lab_pin.sym} 500 1800 0 0 {name=l216 lab=VSS}
-T {0.42 um} 480 1850 0 0 0.2 0.2 {}
+T {1.5 um} 480 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1800 0 0 {name=MMDP1 L=0.15 W=5.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1770 0 0 {name=l217 lab=VDRV}
 C {devices/lab_pin.sym} 660 1830 0 0 {name=l218 lab=mid_drive_up}
