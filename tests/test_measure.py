@@ -215,7 +215,7 @@ class Plate(unittest.TestCase):
         time, clock = time[keep], clock[keep]
         # pulses centred 5 ps before each period starts; the one centred at 3 periods
         # has no fall before the run ends, so the window holds one pulse for two edges
-        plate = trapezoid(time + 105e-12, 0.9, 0.0, 10e-12, 200e-12, 10e-12)
+        plate = trapezoid(time + 110e-12, 0.9, 0.0, 10e-12, 200e-12, 10e-12)
         self.assertAlmostEqual(self.centre(time, plate, 0.45, clock) * 1e12, PERIOD * 1e12 - 17.5, places=1)
 
     def test_clock_without_edges_fails(self):
