@@ -8,7 +8,7 @@ BUILD := build
 CELLS := lynsa_clktree lynsa_predrv lynsa_core lynsa_tune lynsa_pkdet lynsa_cmp
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists decoder layout picture test unit signoff clean
+.PHONY: all netlists decoder layout picture test unit signoff crossed clean
 .DELETE_ON_ERROR:
 
 all: netlists decoder layout
@@ -52,6 +52,10 @@ signoff: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Block benches at the crossed corners, outside CI (about 40 minutes)
+crossed: all
+	python3 tools/crossed_corners.py
 
 clean:
 	rm -rf $(BUILD)
