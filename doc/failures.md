@@ -11,10 +11,16 @@ The plan's nfet_01v8 VDD pull-up, with its body at VSS, showed 41 kohm um on the
 With 14.4 um VDD2 pull-ups, 6 um ground switches and 16 um VDD pull-ups per cell (5, 2.5 and 8 ohm for the array at ss_cold), full code gave 7.9 dBm at 25% drain efficiency at tt with ideal gate drive (scratch). The plate's junctions and the pull-up's gate charge, drawn through VDD2, cost more than the switch resistance saved. A width sweep put the peak of efficiency at 7.2, 3 and 8 um (30%), which we took. The array now misses the plan's 5 ohm for the VDD2 pull-ups and the 0.6 pF plate budget, and both stay on the pending list.
 
 ### Tuning bank could not reach the power peak
-With Ropt 20 ohm and a bank of seven 0.2 pF slices, the bank added 0.43 pF when open and 0.92 pF at mid code (tune bench, tt), and every code lowered the output (scratch full-code runs). The reason is the series resistance in the peak condition: with switch and network losses the array sees about 33 ohm, which puts the peak at 1.0 pF or less, below the array alone. A 10 fF Cu makes the peak reachable but cost 1.2 dB and 4 points of efficiency at ff_hot (scratch). We kept Cu at 15 fF, cut the bank to seven 71 fF slices, and raised ls to 5.0 nH, near series resonance, which gave 9.1 dBm and 41% at tt with ideal gate drive (scratch). The bank still lowers the output at every code and at every corner we ran (pa bench at tt, ss_cold and ff_hot), so this stays open against the design review.
+With the bank at TOP, seven 71 fF slices and ls 5.0 nH, every trim code lowered the output at every corner, so the best code was 0 and both trim rows passed only because the bank trimmed nothing (pa bench at tt, ss_cold and ff_hot). A shunt capacitance at TOP divides the array's own voltage, and with about 33 ohm of loop resistance the power peak needs less capacitance at TOP than the array alone. The bank now hangs on the L-match's shunt node OUT through its own pin TUNE, where it does not divide the array's voltage.
+
+### Bank at the shunt node with the old sizes trimmed nothing
+Moved to OUT as it was, the 71 fF bank with ls 5.0 nH and cm 1.62 pF changed the output by 0.03 dB over all eight codes (scratch, tt). Near 20 ohm a shunt capacitance at OUT barely changes the loop's reactance, and the output only peaks against shunt capacitance while the loop is inductive. We raised ls to 6.1 nH and made the slices 400 fF (296 fF steps once the open switch's share is counted). Full-code runs with ideal gate waves then put the best code at 3 (tt), 2 (ss_cold), 1 (ss_hot) and 5 (ff_hot) (scratch), and the pa bench puts it at 2 at tt.
+
+### Open bank squeezes out cm
+A Q of 30 at ss_hot needs 250 um switches, whose junction and overlap keep a quarter of each slice when it is open, so the open bank alone is 0.75 pF. cm fell to 0.16 pF, and most of the L-match's shunt capacitance is now the bank. With a 10 um gate pull-down the plate swing coupled through the switch's overlap and the open bank's Q fell to 25 at tt; a 60 um pull-down gives 53 (tune bench).
 
 ### Bank switch stress near resonance
-Near resonance TOP swings 1.77 V at ff_hot (scratch), so an open bank plate held at 0.7 of TOP went to 2.1 V across a 1.8 V switch. A larger fixed capacitor under each plate (3.5 um square) holds it to 0.58 of TOP, 1.94 V at ff_hot (tune bench).
+At TOP the bank saw 1.77 V of swing at ff_hot, and an open plate reached 2.1 V across a 1.8 V switch until a fixed capacitor under each plate held it to 0.58 of TOP (tune bench). At OUT the swing is about 1 V, the switch's own junction holds an open plate to 0.75 of TUNE (1.75 V at most), and the divider capacitor is gone (tune bench, 1.905 V worst across a device at ff_hot, which is a closed switch's gate at VDRV).
 
 ## Trim detector and comparator
 
@@ -58,5 +64,56 @@ A unit's first pulse after the simulation starts reaches only 87% of VDD2 at ss_
 ### Whole-circuit runs near the time-out
 The leaner predriver has 78 transistors where the first had 62, and the whole circuit now costs 10 to 11.6 CPU seconds a carrier cycle. A staircase run of 135 cycles at ff_hot needs about 26 CPU minutes, and in a second CI run on a loaded machine it passed the 30 minutes that the pa, staircase and chip benches allowed, so the row gave no value. These benches now allow 60 minutes.
 
-### AM-PM
-With the first predriver the macro showed 13.7 degrees of phase spread from code 16 to code 126 at tt (full sign-off run), against 10. A scratch run with ideal 15 ps gate edges gave about 3 degrees of amplitude dependence, and matching the three switch resistances did not help (scratch). The leaner predriver gives 18.8 degrees (pa bench at tt, phases of -2.0, 1.8, 10.7 and 16.9 degrees at codes 16, 32, 63 and 126). Three changes were tried on it, each with codes 16, 63 and 126 at tt (scratch). Doubling the GN driver moved the VDD-mode codes 9 to 11 degrees earlier and the spread grew to 28 degrees. Doubling the GV driver moved them about 7 degrees earlier, with a spread of 27 degrees. Doubling the VDD pull-ups moved them about 6 degrees earlier, with a spread of 22 degrees. In every case the VDD-mode codes alone still spread by 11 to 13 degrees, so the cause is not the edge of one gate net or the VDD pull-up's strength, and it is not found yet. The row stays open with 13.7 degrees as the best figure.
+### AM-PM, first circuit
+With the first predriver the macro showed 13.7 degrees of phase spread from code 16 to code 126 at tt (full sign-off run), against 10, and 18.8 degrees with the leaner predriver of the second stop. Doubling the GN driver, the GV driver or the VDD pull-ups each left the VDD-mode codes alone spread by 11 to 13 degrees (scratch). The cause was then not found; the next entries find it.
+
+## Linearity of the output stage
+
+### Dead time and floating plates under load
+Runs of the whole macro at tt with the plates and gate nets of U0 and U14 saved (scratch, schematic, codes 16, 63, 89 and 126, cycles 6 and 7) show where the first circuit loses linearity. On VDD the ground switch's gate GN crossed 0.5 V 41 to 44 ps before GV reached the VDD pull-up's threshold, and GN rose over 116 ps (10 to 90%), because the break-before-make came from slowing that edge. On VDD2 the gaps were 12 ps at the rising plate and 19 ps at the falling one. While both switches are off the plate follows TOP, so it moves with the tank current. The VDD plate's rise took 52 ps at code 16 and 109 ps at code 63, and its centre came 11 ps earlier at code 63 (462.6 against 473.9 ps after the clock edge). Under the tank current the VDD plate held 0.889 V high and 0.009 V low at code 16 but 0.851 V and 0.058 V at code 63, and the VDD2 plate 1.584 V and 0.110 V at code 126. A VDD plate reached 91% of an ideal square wave's fundamental at code 16, 79% at code 63, and a VDD2 plate 74% at code 126, so a VDD2 cell delivered 1.81 times a VDD cell instead of 2.
+
+### What a linear array needs
+Scratch runs of the core and the load with ideal gate waves (linear ramps through 100 ohm, every unit driven) separated the causes at tt. With the first core (7.2, 3 and 8 um switches) and 20 ps edges even a zero or negative dead time left 13 degrees between code 63 and code 126 and put code 63 4 LSB above the line: a VDD2 plate swings twice as far through switches of similar strength, so its edges cross their midpoint about 10 ps later, and its pull-up droops more under the tank current. Delaying every VDD-mode edge by 12 ps brought AM-PM to 1 to 3 degrees, and a stronger VDD2 pull-up (12, 4 and 8 um) brought INL within 1 LSB at all four corners. Slower edges need overlap instead of dead time: with 80 ps ramps whose midpoints are 25 ps apart, 7, 2.5 and 4 um switches and Ropt 30 ohm gave INL within 0.83 LSB at every corner and 3.4 degrees at tt, at a drain efficiency of 35%. The loop's tuning matters as much as the drive. With the first predriver and the bank network, AM-PM at tt was 42 and 27 degrees at ls 6.1 and 4.7 nH, and with the leaner predriver 22.6, 14.5 and 8.2 degrees at ls 6.1, 5.3 and 4.7 nH (scratch macro runs), because a more inductive loop carries more current at the switching instants.
+
+### Edge speed costs driver power
+An inverter at fanout 4 takes 75 ps at tt and 105 ps at ss_cold in this kit (scratch calibration, L = 0.15 um with junction areas). Switch-gate edges of 30 ps need last stages at fanout 2, about 300 fF switched a unit every cycle and 5 pF for the macro, 39 mW on the driver rail alone. The extracted gate nets add 17 fF each after the core was redrawn (44 fF in the first drawing), which switches about 0.6 pF more at full code. We therefore kept edges near 80 to 100 ps and tried to get linearity from timing and overlap.
+
+### Leaner predriver, second round
+Three predrivers were tried, each with codes 16 to 126 on the whole macro at tt (scratch). The first derived early and late run signals from an inverter chain and combined them in the last stages' inputs; with fanout-4 stages of 75 ps the late signal came 60 to 70 ps after the early one and the plate's duty drifted to 60 to 70%. The second (62 transistors, one run gate on CK, a skewed ground path, a static interlock between the pull-ups and the VDD path one inverter later) met INL within 1.02 LSB and 7.6 degrees at tt with an estimated network of Ropt 40 ohm, but in the macro with the bank network and the extracted core it gave 9.2 dBm at 52% drain efficiency at full code, 27% at code 63 (de_ratio_6db 0.51 against 0.7), 20.6 degrees, 3.6 LSB at code 63 and 43.9 mW in all (pa bench, tt). On VDD its GV path was one stage longer than GN's, so GN turned on 75 ps before GV turned off (crowbar current from VDD) and turned off 45 ps before GV turned on (a floating plate). The third made GN wait for GV on VDD, once through GV's own driver input and once through a two-stage hold. Either way the VDD path no longer fit in half a carrier period and the VDD plate lost its ground phase (0.18 to 0.28 V of output at code 63 against 0.43 V). In every version a VDD2 pull-up and a ground switch share the same parity of stages from the clock and a VDD pull-up does not, so the VDD mode either overlaps at one edge and floats at the other or is a whole stage late. We went back to the first predriver, which keeps VDD mode efficient (57.5% at code 63, pa bench, tt) and leaves AM-PM open.
+
+### Mode changes with narrow interlock gates
+The second-round predriver's interlock gates were minimum width and settled after CK's low phase at a VDD to VDD2 change, so three VDD2 pulses peaked at 1.0 to 1.1 V (modechange bench, tt). At 1 and 1.5 um they settled in time and the bench counted no runt. That predriver was not kept.
+
+### Plate centre with a pulse cut by the run's end
+With the plate centred 20 ps after a clock edge, the pa bench's window held one whole plate pulse for two clock edges, because the last pulse had no fall before the run ended, and the bench stopped. A window now accepts one pulse fewer than it has clock edges, and still fails on two pulses in one period or none.
+
+## Benches and sign-off
+
+### d_cosim serves one analysis a process
+A second analysis stops Icarus with "This VVP simulation has already run and can not be reused", and ngspice exits with status 0. The pa bench, which now runs every analysis of a corner in one process through libngspice, drives EN and HI from level sources through the decoder's own output buffers, and the staircase and chip benches exercise the decoder.
+
+### The ngspice library reads no .spiceinit
+Through libngspice no .spiceinit is read, so the pa runs used SPARSE. The bench sets its options by command and the deck sets KLU, which saves about 30% a cycle (pa bench, tt).
+
+### Set-up is 10 CPU seconds, not 100
+`rusage all` on a whole-macro deck at tt shows 7.4 s of subcircuit expansion and 3.8 s of parsing. The pa bench's saving from one process a run came mostly from KLU and from the adaptive ladder, not from the set-up.
+
+### stop when fires again on resume
+A `stop when time > T` set for one strobe stopped the run again after `resume`. The bench deletes every stop before it sets the next one.
+
+### Parallel runs of one bench clobber each other
+Two `signoff sim` runs of the same bench and configuration share one folder, so running two corners at once mixed up their figures. Runs of one bench go one after another.
+
+## Layout
+
+### Kit generators did not fit
+The kit's fet generator alternates gate contacts top and bottom at L = 0.15 um with two or more fingers, and its MIM generator always brings the bottom plate up to metal 4. The core is drawn from plain boxes, with a poly bar joining the fingers and the Cu as metal 3, capm, via and metal 4.
+
+### Long gate nets
+The first drawing placed each unary unit as a rectangle of four sites and ran its gate nets 207 to 336 um, 33 to 53 fF a net (extracted). Mirrored columns that share a gate channel, each unit as a vertical pair and its point image, supply straps in metal 2 and a site of 8.4 um brought the routes to 64 to 151 um and 17 fF a net on average, and the core from 159.5 by 115.2 um to 93.9 by 79.2 um. Spacing the tracks twice as far apart changed the means by under 0.5 fF.
+
+### Rule fixes
+capm.11 keeps unrelated metal 3 1.34 um from a MIM, which sets the site height and keeps straps and Cu apart. A 0.27 um gap between the VDD pull-up's implant and the n-tap's became a sliver (nsdm.2), fixed by moving the tap. The dummy's metal 4 bridge met the Cu's top plate through a 0.1 to 0.2 um neck (met4.1), fixed by overlapping the plate by 0.4 um. A plate's metal 3 lost its 0.14 um margin around the Cu with tall switches (capm.3), fixed by starting it below both the plate bar and the Cu edge. Magic's `box values` follows the snap setting, so the script works in internal units.
+
+### make layout skipped a rebuild
+A GDS written by hand was newer than the script, so make did not rebuild it. Delete the GDS before rebuilding by hand.
