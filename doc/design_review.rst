@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before design work. The first round found eleven
-faults, the second four more. Each row below gives the failing case, its
+faults, the second four more. A third round, held on the first circuit that
+landed, found seven more. Each row below gives the failing case, its
 severity, what the design does about it and the bench or run that covers it.
 Status gives the covering figure from the latest runs of the named bench on the
 schematic, and what is still open. Open items are also on ``signoff/pending``.
@@ -40,10 +41,10 @@ First round
      - The VDD path's gate edge is launched early so that plate edges line up
        within 5 ps.
      - edges (plate-edge centres of a VDD and a VDD2 cell), pa.ampm_deg
-     - Plate edges line up within 2.7 ps at every corner (edges bench). AM-PM
-       is still open at 18.8 degrees at tt (pa bench), because the phase of
-       the VDD-mode codes moves with amplitude by 11 to 13 degrees for a
-       reason not found yet.
+     - Plate edges line up within 3.3 ps at tt (edges bench), but that bench
+       drives two units and so a tenth of the load current. Under the real
+       load the plates move with the amplitude (third round, case 2), and
+       AM-PM is open at 38.7 degrees at tt (pa bench, extracted core).
    * - 3
      - Both trim rows read pa.trim_loss_db, which a separate trim bench would
        never print.
@@ -99,9 +100,9 @@ First round
      - medium
      - Budgets are set in pF per net and the total target is 32 mW.
      - drvenergy (VDRV switched capacitance), pa.ptotal_mw
-     - Total power is 36.3 mW at tt against 40 (pa bench). The driver and tree
-       switch 2.84 pF against the 1.8 pF budget (drvenergy bench), still
-       open.
+     - Total power is 34.2 mW at tt against 40 (pa bench, extracted core).
+       The driver and tree switch 2.95 pF against the 1.8 pF budget
+       (drvenergy bench), still open.
    * - 10
      - A shunt bank at TOP attenuates by Carray/Ctotal, so power peaks well below
        resonance, and the MIM spread is wider than the bank's range.
@@ -145,16 +146,16 @@ Second round
      - pa prints the output power of all eight trim codes at every corner, and
        the project row review_bank_peak asks for the best code inside the bank
        at tt
-     - Still open. Trim code 0 gives the most power at tt, ss_cold and ff_hot
-       (pa bench), so the bank trims nothing, and the trim rows pass with zero
-       loss.
+     - Fixed by moving the bank to the L-match's shunt node (third round,
+       case 5).
    * - 2
      - A p-well tied to the plate forward-biases into VDD whenever the cell is on
        VDD2 or VDRV is absent.
      - high
      - The VDD pull-up's body is at VSS, with no plate-tied option.
-     - powerup, and a planted fault that ties the body to the plate
-     - Fixed.
+     - powerup, and a planted fault that tied the body to the plate
+     - Fixed. The core is now simulated from its layout, so that fault can no
+       longer reach a bench and was replaced by a predriver fault.
    * - 3
      - VDD and VDD2 cells see different source resistance, worth about 1.5 LSB
        of endpoint INL at code 63, which a model with one common resistance
@@ -172,3 +173,85 @@ Second round
        ahead of the register.
      - decoder.unregistered_outputs on the synthesised netlist
      - Fixed.
+
+Third round
+-----------
+
+Held on the first circuit that landed. Runs of the whole macro at tt with the
+plates and gate nets saved found cases 1, 2, 6 and 7; a reading of the netlists
+and benches found cases 3, 4 and 5. The figures in the status column are from
+the pa bench at tt on the extracted core unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 28 18 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The array is not linear: a VDD2 cell delivers 1.81 times a VDD cell,
+       about 7 LSB at code 63, and no bench shows it.
+     - high
+     - INL is held on transistors at every corner against the line through
+       full code.
+     - pa prints inl_16_lsb (tt), inl_32_lsb, inl_63_lsb, inl_89_lsb and
+       ratio_error_pct; project row review_inl_transistors
+     - Open at 5.0 LSB at code 63 (ratio error 8.7%), on the pending list
+       with three recorded attempts.
+   * - 2
+     - Dead time and slow gates make the plate edges follow the amplitude:
+       GN rises in 120 ps, plates float about 50 ps and move with the tank
+       current.
+     - high
+     - Short, bounded break-before-make made by delaying fast edges, plate
+       crossing centre within 5 ps from code 16 to 126, every code's phase
+       from the same window.
+     - pa prints plate_shift_ps and each plate centre; ampm; project row
+       review_plate_shift
+     - Open. The second predriver round closed it with ideal loads but lost
+       VDD-mode efficiency; the first predriver is back, at 38.7 degrees and a
+       plate shift of 75.7 ps, because the bank's inductive loop carries more
+       current at the switching instants.
+   * - 3
+     - A pfet VDD2 pull-up and a low-threshold nfet VDD pull-up do not track
+       across corners, so ratios matched at tt leave 1 LSB or more at
+       ss_cold.
+     - high
+     - INL budgeted per corner, or a VDD pull-up drive that tracks the pfet.
+     - review_inl_transistors at every corner; onres prints the three path
+       resistances at every corner
+     - Open with case 1. With ideal gate waves the 6, 2 and 4 um switches
+       stay within 1 LSB at every corner only when edges are 30 ps or faster
+       (scratch).
+   * - 4
+     - Idle cells sit on the ground switch and bow the curve below code 63.
+     - high
+     - The VDD pull-up and the ground switch match within 0.4 ohm.
+     - pa prints inl_32_lsb at every corner
+     - 0.35 LSB at code 32 at tt; open at the other corners with case 1.
+   * - 5
+     - The bank at TOP trims nothing, so both trim rows pass with zero loss.
+     - high
+     - The bank hangs on the L-match's shunt node through its own pin TUNE.
+     - review_bank_peak at every corner; pa prints all eight trim codes
+     - Met at tt: best code 2, picked 0 to 1, trim loss at most 0.158 dB
+       with three mismatch samples.
+   * - 6
+     - The run time does not close: about twelve ngspice processes a pa run
+       and over 300 CPU-minutes in all.
+     - high
+     - One ngspice process a pa run, seeded runs without back-off codes.
+     - cpu_seconds and setup_cpu_seconds of every pa run; the README's
+       table of CI time
+     - The pa bench runs in one process through libngspice, 874 CPU seconds
+       at tt for 126.5 cycles. The whole run's time is in the README.
+   * - 7
+     - Full-code power has 0.28 dB of margin at ss_hot on the schematic.
+     - medium
+     - At least 6.5 dBm at the worst corner on the schematic.
+     - pa.pout_dbm on the extracted core at every corner
+     - 7.97 dBm at tt on the extracted core; the corners are in the README.
