@@ -39,7 +39,7 @@ MAX_STEP = 5e-12
 
 # Tester threshold ladder. The coarse steps span the detector's full-code level
 # from ss_cold (about 0.33 V) to ff_hot (about 0.47 V).
-THRESHOLD_FLOOR = 0.28
+THRESHOLD_FLOOR = 0.20
 THRESHOLD_COARSE_STEP = 0.020
 THRESHOLD_FINE_STEP = 0.010
 THRESHOLD_IDLE = 0.6

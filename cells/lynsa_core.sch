@@ -9,7 +9,7 @@ T {Cu 15.1 fF: 63 Cu (0.95 pF) behind the series inductor, tuned at the L-match'
 T {VDD2 pull-up 6 um in 2 fingers: a VDD2 plate then keeps the same share of its swing under the tank current as a VDD plate, so a VDD2 cell counts twice a VDD cell at tt. Cut from 7.2 um to reduce gate and plate charge.} 300 -170 0 0 0.25 0.25 {}
 T {Ground switch 2 um: over the 5 ohm budget at ss_cold, but gate and plate charge on every cycle cost more than its resistance. Cut from 3 um with the pull-ups.} 300 60 0 0 0.25 0.25 {}
 T {VDD pull-up is the low-threshold nfet with its body at VSS. The standard nfet_01v8 reaches} 600 -170 0 0 0.25 0.25 {}
-T {41 kohm um on the last 50 mV at ss_cold, the lvt 7.9 kohm um. 4 um in 1 finger balances INL at code 63 against the 6 um pfet at tt, where 3 um left code 63 1.8 LSB low.} 600 -150 0 0 0.25 0.25 {}
+T {41 kohm um on the last 50 mV at ss_cold, the lvt 7.9 kohm um. 6 um in 2 fingers: with 4 um the VDD plate lost its edges at ss_cold behind the extracted gate wiring.} 600 -150 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 0 {name=p1 lab=TOP}
 C {devices/ipin.sym} 0 -60 0 0 {name=p2 lab=GN[16:0]}
 C {devices/ipin.sym} 0 -20 0 0 {name=p3 lab=GP[16:0]}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 420 90 0 0 {name=l7 lab=P[62:0]}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l10 lab=GN[0],GN[1]*2,GN[16]*4,GN[15]*4,GN[14]*4,GN[13]*4,GN[12]*4,GN[11]*4,GN[10]*4,GN[9]*4,GN[8]*4,GN[7]*4,GN[6]*4,GN[5]*4,GN[4]*4,GN[3]*4,GN[2]*4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -100 0 0 {name=MMID[62:0] L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -100 0 0 {name=MMID[62:0] L=0.15 W=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -130 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=l13 lab=P[62:0]}

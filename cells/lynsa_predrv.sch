@@ -340,18 +340,18 @@ C {devices/lab_pin.sym} 860 890 0 0 {name=l206 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 860 0 0 {name=l207 sig_type=std_logic lab=high_held}
 C {devices/lab_pin.sym} 860 860 0 0 {name=l208 sig_type=std_logic lab=VSS}
 T {0.42 um, the VDD2 mode's switch} 840 905 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 860 0 0 {name=MGNP L=0.15 W=3.08 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 860 0 0 {name=MGNP L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l209 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 1020 890 0 0 {name=l210 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 980 860 0 0 {name=l211 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1020 860 0 0 {name=l212 sig_type=std_logic lab=VDRV}
-T {3.08 um, GN rises into four ground switches} 1000 905 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 860 0 0 {name=MGNN L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {5 um, GN rises fully within the low phase at ss_cold into four ground switches and their extracted wiring} 1000 905 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 860 0 0 {name=MGNN L=0.15 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 830 0 0 {name=l213 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1180 890 0 0 {name=l214 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1140 860 0 0 {name=l215 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1180 860 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {2.6 um, GN falls fast} 1160 905 0 0 0.15 0.15 {}
+T {3.2 um, GN falls fast} 1160 905 0 0 0.15 0.15 {}
 T {VDD2. The series pfets of high_drive turn GP on after GN is off. high_blocked keeps GP off in VDD} 0 1000 0 0 0.25 0.25 {}
 T {mode and while GV is above an nfet threshold, whatever level high_held_bar has. At a change from VDD} 0 1020 0 0 0.25 0.25 {}
 T {to VDD2 the last GV pulse ends about as the next run window opens, so HA and HB are wide: a slow} 0 1040 0 0 0.25 0.25 {}
@@ -422,12 +422,12 @@ C {devices/lab_pin.sym} 1660 1150 0 0 {name=l258 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1620 1120 0 0 {name=l259 sig_type=std_logic lab=high_drive}
 C {devices/lab_pin.sym} 1660 1120 0 0 {name=l260 sig_type=std_logic lab=VDRV}
 T {7.8 um, GP rises fast and turns the pfet off} 1640 1165 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1120 0 0 {name=MGPN L=0.15 W=3.12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1120 0 0 {name=MGPN L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1090 0 0 {name=l261 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1820 1150 0 0 {name=l262 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 1120 0 0 {name=l263 sig_type=std_logic lab=high_drive}
 C {devices/lab_pin.sym} 1820 1120 0 0 {name=l264 sig_type=std_logic lab=VSS}
-T {3.12 um, GP falls into four pfet gates} 1800 1165 0 0 0.15 0.15 {}
+T {4.5 um, GP reaches ground at ss_cold into four pfet gates and their extracted wiring} 1800 1165 0 0 0.15 0.15 {}
 T {VDD. mid_clock is CK delayed by two stages, like run, in VDD mode only. It turns GV off at the} 0 1220 0 0 0.25 0.25 {}
 T {falling edge ahead of GN, and run turns GV on after GN is off. GP in the request keeps GV off while the} 0 1240 0 0 0.25 0.25 {}
 T {VDD2 pull-up conducts. In VDD2 mode mid_clock is held low and the request's nfet stack floats.} 0 1260 0 0 0.25 0.25 {}

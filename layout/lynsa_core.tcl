@@ -6,9 +6,9 @@
 set up2_w 6
 set up2_l 0.15
 set up2_nf 2
-set up_w 4
+set up_w 6
 set up_l 0.15
-set up_nf 1
+set up_nf 2
 set ground_w 2
 set ground_l 0.15
 set ground_nf 1
