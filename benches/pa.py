@@ -37,8 +37,8 @@ MOST_STROBES = 24
 STEP = 1e-12
 MAX_STEP = 5e-12
 
-# Tester threshold ladder. The coarse steps span the detector's full-code level
-# from ss_cold (about 0.33 V) to ff_hot (about 0.47 V).
+# Tester threshold ladder. The coarse steps start below the detector's full-code
+# level at ss_cold, which fell under 0.28 V once the bank moved to the shunt node.
 THRESHOLD_FLOOR = 0.20
 THRESHOLD_COARSE_STEP = 0.020
 THRESHOLD_FINE_STEP = 0.010
