@@ -108,11 +108,10 @@ def threshold_points(levels):
     return points
 
 
-def strobe_points(count, high):
-    points = [(0.0, 0.0)]
-    for strobe in strobe_times(count):
-        points += [(strobe, 0.0), (strobe + 30e-12, high), (strobe + PERIOD, high), (strobe + PERIOD + 30e-12, 0.0)]
-    return points
+def strobe_pulse(high):
+    """Pulse train of the strobes, one carrier cycle high every STROBE_CYCLES."""
+    first, edge = strobe_times(1)[0], 30e-12
+    return [0.0, high, first, edge, edge, PERIOD - edge, STROBE_CYCLES * PERIOD]
 
 
 def pwl_vector(points):
@@ -172,7 +171,7 @@ xbuffers {levels}
 {trim_sources}
 vdetector_reset pdrst_source 0 pwl(0 {corner.vdrv} {DETECTOR_RESET_END * PERIOD:.6g} {corner.vdrv} {DETECTOR_RESET_END * PERIOD + 30e-12:.6g} 0)
 rdetector_reset pdrst_source pdrst 50
-vstrobe strobe_source 0 pwl(0 0 1 0)
+vstrobe strobe_source 0 pulse(0 0 0 30p 30p 1n 2n)
 rstrobe strobe_source cmpck 50
 vthreshold threshold_source 0 pwl(0 {THRESHOLD_IDLE} 1 {THRESHOLD_IDLE})
 rthreshold threshold_source thr 200
@@ -182,7 +181,7 @@ xpa {lines}
 + ckin trim2 trim1 trim0 pdrst cmpck thr cmpo top out out vdd vdd2 vdrv 0 lynsa_pa
 xload top out 0 lynsa_load
 
-.save v(out) v(carrier_source) v(cmpo) i(vvdd) i(vvdd2) i(vvdrv) {plates}
+.save v(out) v(carrier_source) v(cmpo) v(thr) v(cmpck) i(vvdd) i(vvdd2) i(vvdrv) {plates}
 .end
 """
 
@@ -190,7 +189,7 @@ xload top out 0 lynsa_load
 class Bench:
     """The circuit in the library, with what each analysis costs."""
 
-    VECTORS = ["out", "carrier_source", "cmpo", "vvdd#branch", "vvdd2#branch", "vvdrv#branch"]
+    VECTORS = ["out", "carrier_source", "cmpo", "thr", "cmpck", "vvdd#branch", "vvdd2#branch", "vvdrv#branch"]
 
     def __init__(self, corner, session):
         self.corner = corner
@@ -220,12 +219,26 @@ class Bench:
     def set_ladder(self, levels):
         if levels:
             threshold = threshold_points(levels)
-            strobe = strobe_points(len(levels), self.corner.vdrv)
+            strobe = strobe_pulse(self.corner.vdrv)
         else:
             threshold = [(0.0, THRESHOLD_IDLE), (1.0, THRESHOLD_IDLE)]
-            strobe = [(0.0, 0.0), (1.0, 0.0)]
+            strobe = strobe_pulse(0.0)
         self.session.command(f"alter @vthreshold[pwl] = {pwl_vector(threshold)}")
-        self.session.command(f"alter @vstrobe[pwl] = {pwl_vector(strobe)}")
+        self.session.command("alter @vstrobe[pulse] = [ " + " ".join(f"{value:.6g}" for value in strobe) + " ]")
+
+    def check_tester(self, table, levels, count):
+        """The threshold and strobe of each decision are what the ladder asked for.
+
+        ngspice misreads some long alter vectors without a message, so the
+        sources are read back from the run.
+        """
+        for index, (level, strobe) in enumerate(zip(levels[:count], strobe_times(count))):
+            threshold = measure.value_at(table["time"], table["thr"], strobe + PERIOD / 2)
+            before = measure.value_at(table["time"], table["cmpck"], strobe - PERIOD / 2)
+            during = measure.value_at(table["time"], table["cmpck"], strobe + PERIOD / 2)
+            if abs(threshold - level) > 1e-3 or before > self.corner.vdrv / 2 or during < self.corner.vdrv / 2:
+                raise measure.MeasureError(f"strobe {index}: the tester gave threshold {threshold:.3f} V and strobe "
+                                           f"{before:.2f} to {during:.2f} V, not {level:.3f} V and a rising strobe")
 
     def _timed(self, action, *arguments, **options):
         before = simulator.cpu_seconds()
@@ -255,6 +268,7 @@ class Bench:
             if not paused:
                 raise measure.MeasureError(f"trim {trim}: the analysis ended before strobe {len(decisions)}")
             paused = self._timed(self.session.resume, stop, pause=decision_time(len(decisions)))
+        self.check_tester(table, levels, len(decisions))
         self._count()
         return Run(self.corner, table, SETTLED), decisions
 
@@ -401,6 +415,7 @@ def main():
     figures.append(f"analyses = {bench.analyses}")
     figures.append(f"setup_cpu_seconds = {setup_cpu:.1f}")
     figures.append(f"cpu_seconds = {simulator.cpu_seconds() - start_cpu:.1f}")
+    figures.append(f"peak_memory_mb = {simulator.peak_memory_mb():.0f}")
     figures.append(f"cpu_seconds_per_cycle = {bench.analysis_cpu_seconds / bench.cycles:.2f}")
     # Figures go out only once every analysis has passed, so a run that stops early prints none.
     print("\n".join(figures))

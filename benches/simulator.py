@@ -149,6 +149,8 @@ class Simulator:
 
         Returns True when the analysis stopped at the pause and can resume.
         """
+        # Drop the earlier analyses' plots first, because ngspice keeps every plot of a session in memory.
+        self.command("destroy all")
         before = self.plot()
         self.command("delete all")
         if pause is not None:
@@ -194,6 +196,10 @@ class Simulator:
         if numpy.any(numpy.diff(table["time"]) < 0):
             raise SimulatorError("time runs backwards")
         return table
+
+
+def peak_memory_mb():
+    return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
 
 
 def cpu_seconds():

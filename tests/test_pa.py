@@ -236,10 +236,12 @@ class Tester(unittest.TestCase):
             settled = [level for time, level in points if time <= strobe]
             self.assertAlmostEqual(settled[-1], expected, places=6)
 
-    def test_one_strobe_pulse_each(self):
-        levels = [level for _, level in pa.strobe_points(4, 1.8)]
-        rises = sum(1 for low, high in zip(levels, levels[1:]) if low == 0 and high == 1.8)
-        self.assertEqual(rises, 4)
+    def test_strobe_pulse_rises_at_each_strobe(self):
+        low, high, delay, rise, fall, width, period = pa.strobe_pulse(1.8)
+        for index, strobe in enumerate(pa.strobe_times(4)):
+            self.assertAlmostEqual(delay + index * period, strobe, places=15)
+        self.assertLess(width + rise + fall, period)
+        self.assertEqual((low, high), (0.0, 1.8))
 
     def test_decision_read_before_the_next_strobe(self):
         strobes = pa.strobe_times(3)

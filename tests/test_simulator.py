@@ -63,14 +63,14 @@ class Simulator(unittest.TestCase):
         self.assertAlmostEqual(table["charge"][index], 2 * (1 - math.exp(-1)), places=2)
         self.assertAlmostEqual(table["time"][-1], 3e-9, delta=1e-15)
 
-    def test_second_analysis_is_a_new_plot(self):
+    def test_second_analysis_replaces_the_first(self):
         with self.session() as session:
             session.load(self.deck(RC_DECK))
             session.transient(1e-12, 1e-9, 5e-12)
-            first = session.plot()
             session.transient(1e-12, 2e-9, 5e-12)
-            self.assertNotEqual(session.plot(), first)
             self.assertAlmostEqual(session.vector("time")[-1], 2e-9, delta=1e-15)
+            plots = [line for line in session.command("setplot") if "tran" in line]
+            self.assertEqual(len(plots), 1, plots)
 
     def test_missing_vector_fails(self):
         with self.session() as session:
