@@ -84,6 +84,9 @@ Three predrivers were tried, each with codes 16 to 126 on the whole macro at tt 
 ### Mode changes with narrow interlock gates
 The second-round predriver's interlock gates were minimum width and settled after CK's low phase at a VDD to VDD2 change, so three VDD2 pulses peaked at 1.0 to 1.1 V (modechange bench, tt). At 1 and 1.5 um they settled in time and the bench counted no runt. That predriver was not kept.
 
+### Ground switch gate a runt at ss_cold
+On VDD the ground switch waits for run to fall, and run falls through one 0.57 um nfet so that GN turns on after GV turns off. That delay comes from a slow edge, so it grows at the slow corner while run's rise stays fast. In the edges bench at ss_cold (scratch copy of the sign-off deck, schematic predriver, extracted core) GN of the VDD unit rose for 125 ps, peaked at 1.05 V and fell again, and the VDD plate swung only between 0.37 and 0.84 V, which the bench reads as a duty of 74%. At ff_hot the same delay is short and the duty is 44%. The fix is a delay made of fast edges, as the architecture's linearity section asks, which the second predriver round tried without keeping VDD mode efficient. The rows review_duty_vdd and review_edge_offset stay open.
+
 ### Plate centre with a pulse cut by the run's end
 With the plate centred 20 ps after a clock edge, the pa bench's window held one whole plate pulse for two clock edges, because the last pulse had no fall before the run ended, and the bench stopped. A window now accepts one pulse fewer than it has clock edges, and still fails on two pulses in one period or none.
 
@@ -100,6 +103,12 @@ Through libngspice no .spiceinit is read, so the pa runs used SPARSE. The bench 
 
 ### stop when fires again on resume
 A `stop when time > T` set for one strobe stopped the run again after `resume`. The bench deletes every stop before it sets the next one.
+
+### Long alter vectors misread without a message
+The pa bench gave its tester strobe as one PWL of 97 points altered between analyses. At tt (1.8 V) the strobe was right, but at the other corners (1.71 and 1.89 V, one more digit each) ngspice took the source as high from time zero and the comparator never saw a rising strobe, so every trim code read low at the first strobe and the bench stopped at ss_cold, ss_hot and ff_hot (sign-off run). A scratch deck with one source showed the same from about 1,050 characters of command up. The strobe is now a pulse train, whose alter takes seven numbers, and the bench reads the threshold and the strobe back from each run and stops if either is not what the ladder asked for.
+
+### Plots kept for the whole session
+ngspice keeps every analysis's plot until the session ends, so a pa process grew from 1.8 GB after set-up to 3.4 GB after about ten analyses, and twelve runs at once ran the machine out of memory. The simulator now destroys the plots before each analysis, and a pa process stays at 1.8 GB.
 
 ### Parallel runs of one bench clobber each other
 Two `signoff sim` runs of the same bench and configuration share one folder, so running two corners at once mixed up their figures. Runs of one bench go one after another.
