@@ -85,7 +85,7 @@ Three predrivers were tried, each with codes 16 to 126 on the whole macro at tt 
 The second-round predriver's interlock gates were minimum width and settled after CK's low phase at a VDD to VDD2 change, so three VDD2 pulses peaked at 1.0 to 1.1 V (modechange bench, tt). At 1 and 1.5 um they settled in time and the bench counted no runt. That predriver was not kept.
 
 ### Ground switch gate a runt at ss_cold
-On VDD the ground switch waits for run to fall, and run falls through one 0.57 um nfet so that GN turns on after GV turns off. That delay comes from a slow edge, so it grows at the slow corner while run's rise stays fast. In the edges bench at ss_cold (scratch copy of the sign-off deck, schematic predriver, extracted core) GN of the VDD unit rose for 125 ps, peaked at 1.05 V and fell again, and the VDD plate swung only between 0.37 and 0.84 V, which the bench reads as a duty of 74%. At ff_hot the same delay is short and the duty is 44%. The fix is a delay made of fast edges, as the architecture's linearity section asks, which the second predriver round tried without keeping VDD mode efficient. The rows review_duty_vdd and review_edge_offset stay open.
+On VDD the ground switch waits for run to fall, and run falls through one 0.57 um nfet so that GN turns on after GV turns off. That delay comes from a slow edge, so it grows at the slow corner while run's rise stays fast. In the edges bench at ss_cold (scratch copy of the sign-off deck, schematic predriver, extracted core) GN of the VDD unit rose for 125 ps, peaked at 1.05 V and fell again, and the VDD plate swung only between 0.37 and 0.84 V, which the bench reads as a duty of 74%. At ff_hot the same delay is short and the duty is 44%. Widening that nfet to 0.75 and 0.95 um (scratch copies of the edges deck) cut the offset at ss_cold from 11.1 to 3.8 and 2.5 ps but brought the VDD duty to 38 and 32% there and to 38 and 35% at ff_hot, so no width of it serves both corners. The fix is a delay made of fast edges, as the architecture's linearity section asks, which the second predriver round tried without keeping VDD mode efficient. The rows review_duty_vdd and review_edge_offset stay open.
 
 ### Plate centre with a pulse cut by the run's end
 With the plate centred 20 ps after a clock edge, the pa bench's window held one whole plate pulse for two clock edges, because the last pulse had no fall before the run ended, and the bench stopped. A window now accepts one pulse fewer than it has clock edges, and still fails on two pulses in one period or none.
