@@ -1,5 +1,5 @@
 Lynsa whole circuit: an envelope of 12 codes through the decoder
-.options num_threads=1
+.options num_threads=1 klu
 .param carrier=416.667p code_period={8*carrier}
 .include $ROOT/benches/harness_digital.spice
 .include $ROOT/spice/lynsa_pa.spice
