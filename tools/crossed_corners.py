@@ -241,7 +241,8 @@ def names_text(names):
 
 def pending_rows():
     keys = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
-    return {key.rpartition(":")[2] for key in keys if key.startswith("lynsa:spec:")}
+    open_rows = {key.rpartition(":")[2] for key in keys if key.startswith("lynsa:spec:")}
+    return open_rows, {key.removeprefix("crossed_") for key in keys if key.startswith("crossed_")}
 
 
 def limit_text(row):
@@ -326,7 +327,7 @@ def write_record(design, rows, run):
             lines += [f"At {result['corner']} the run failed: {result['fault']}" for result in faults]
         lines.append("")
 
-    pending = pending_rows()
+    pending, pending_crossed = pending_rows()
     order = {(bench, corner): index for index, (bench, corner) in
              enumerate((bench, corner) for bench in BENCHES for corner, *_ in CROSSINGS)}
     failing = []
@@ -340,12 +341,17 @@ def write_record(design, rows, run):
             status, detail = result["rows"].get(row["name"], ("not measured", "no figure"))
             if not status.startswith("met"):
                 figure = detail.split(" (")[0]
-                mark = " (on the pending list)" if row["name"] in pending else ""
+                mark = ""
+                if row["name"] in pending:
+                    mark = " (on the pending list)"
+                elif row["name"] in pending_crossed:
+                    mark = " (on the pending list as a crossed-corner miss)"
                 failing.append(f"- {row['name']} at {result['corner']}: {figure} against {limit_text(row)}{mark}")
 
     lines += ["## Failing rows", "",
               "Rows marked as on the pending list are already open at the specification's corners. "
-              "The others are not on that list.", ""]
+              "Those marked as a crossed-corner miss hold at the specification's corners and are listed "
+              "for the crossing alone. The others are not on that list.", ""]
     lines += failing or ["Every row holds at every crossing."]
     lines.append("")
     RECORD.write_text("\n".join(lines))
