@@ -5,8 +5,8 @@ The plan was reviewed twice before design work. The first round found eleven
 faults, the second four more. A third round, held on the first circuit that
 landed, found seven more. Each row below gives the failing case, its
 severity, what the design does about it and the bench or run that covers it.
-Status gives the covering figure from the latest runs of the named bench on the
-schematic, and what is still open. Open items are also on ``signoff/pending``.
+Status gives the covering figure from the sign-off run named in the README,
+with the core simulated from its extracted layout, and what is still open. Open items are also on ``signoff/pending``.
 
 First round
 -----------
@@ -31,9 +31,11 @@ First round
      - onres (resistance of each path, plate capacitance, gate charge),
        pa.de_pct, pa.ptotal_mw
      - Open. The switches are sized for drain efficiency at Ropt 20 ohm, so at
-       ss_cold the VDD2 pull-ups give 8.9 ohm against 5, the VDD pull-ups
-       12.8 ohm against 8, and the plates 1.28 pF against 0.6 pF (onres bench).
-       Drain efficiency at full code is 42.5% at tt (pa bench).
+       ss_cold the VDD2 pull-ups give 9.6 ohm against 5, the ground switches
+       6.1 ohm against 5, the VDD pull-ups 18.6 ohm against 8, and the plates
+       up to 1.05 pF against 0.6 pF (onres bench, extracted core). Drain
+       efficiency at full code is 55.3% at tt and at least 48.3% at every
+       corner (pa bench, extracted core).
    * - 2
      - The VDD pull-up turns on later than the VDD2 pull-up from a shared gate
        edge, worth 12 to 15 degrees of AM-PM.
@@ -41,10 +43,11 @@ First round
      - The VDD path's gate edge is launched early so that plate edges line up
        within 5 ps.
      - edges (plate-edge centres of a VDD and a VDD2 cell), pa.ampm_deg
-     - Plate edges line up within 3.3 ps at tt (edges bench), but that bench
-       drives two units and so a tenth of the load current. Under the real
-       load the plates move with the amplitude (third round, case 2), and
-       AM-PM is open at 38.7 degrees at tt (pa bench, extracted core).
+     - Open. Plate centres are 8.5 to 12.2 ps apart over the four corners
+       (edges bench), because the VDD path's ground delay comes from a slow
+       edge. Under the real load the plates move with the amplitude (third
+       round, case 2), and AM-PM is open at 38.0 degrees at tt (pa bench,
+       extracted core).
    * - 3
      - Both trim rows read pa.trim_loss_db, which a separate trim bench would
        never print.
@@ -78,8 +81,8 @@ First round
        are never on together. A one-cycle mix between units is accepted.
      - modechange (charge from VDD2 into VDD, runt pulses over a swept change
        phase, and pulses of a disabled unit)
-     - Met at tt and ff_hot. At ss_cold three runts and 16.5 fC, at ss_hot two
-       runts (modechange bench), still open.
+     - Met at tt and ff_hot. At ss_cold four runts and 32.4 fC, at ss_hot
+       seven runts and 14.4 fC (modechange bench), still open.
    * - 7
      - A capacitive detector tap with no DC path either forward-biases the
        detector or detects nothing, so the procedure keeps code 0.
@@ -87,7 +90,9 @@ First round
      - The tap is biased through a kit resistor near the detector threshold.
      - pkdet at every corner (lowest tap voltage, slope)
      - Met at every corner (pkdet bench), with thin margins on the tap level
-       and the slope.
+       and the slope. At two crossed corners the slope falls to 0.284 and the
+       tap to -0.305 V (Crossed corners of the block benches), listed as
+       pending.
    * - 8
      - With VDD and VDD2 up and VDRV at 0 V, pfet pull-ups would short VDD2 to
        VDD.
@@ -100,8 +105,8 @@ First round
      - medium
      - Budgets are set in pF per net and the total target is 32 mW.
      - drvenergy (VDRV switched capacitance), pa.ptotal_mw
-     - Total power is 34.2 mW at tt against 40 (pa bench, extracted core).
-       The driver and tree switch 2.95 pF against the 1.8 pF budget
+     - Total power is 36.7 mW at tt against 40 (pa bench, extracted core).
+       The driver and tree switch 3.10 pF against the 1.8 pF budget
        (drvenergy bench), still open.
    * - 10
      - A shunt bank at TOP attenuates by Carray/Ctotal, so power peaks well below
@@ -117,8 +122,8 @@ First round
      - Cycle caps per bench, AM-PM in the nominal tt run only, and a timed run
        that re-budgets every bench.
      - CPU seconds a cycle recorded in the README
-     - Recorded in the README. The pa bench at tt took 9.8 CPU seconds a
-       carrier cycle over its 126 cycles.
+     - Recorded in the README. The pa bench at tt took 7.4 CPU seconds a
+       carrier cycle over its 136.5 cycles.
 
 Second round
 ------------
@@ -200,8 +205,10 @@ the pa bench at tt on the extracted core unless another run is named.
        full code.
      - pa prints inl_16_lsb (tt), inl_32_lsb, inl_63_lsb, inl_89_lsb and
        ratio_error_pct; project row review_inl_transistors
-     - Open at 5.0 LSB at code 63 (ratio error 8.7%), on the pending list
-       with three recorded attempts.
+     - Open on the pending list. The largest INL is 3.2 LSB at tt (code 89),
+       14.6 LSB at ss_cold and 9.1 LSB at ss_hot (code 63), and 0.77 LSB at
+       ff_hot, where the row is met. Three predrivers of the second round and
+       two widths of the run nfet are in the failure notes.
    * - 2
      - Dead time and slow gates make the plate edges follow the amplitude:
        GN rises in 120 ps, plates float about 50 ps and move with the tank
@@ -213,8 +220,8 @@ the pa bench at tt on the extracted core unless another run is named.
      - pa prints plate_shift_ps and each plate centre; ampm; project row
        review_plate_shift
      - Open. The second predriver round closed it with ideal loads but lost
-       VDD-mode efficiency; the first predriver is back, at 38.7 degrees and a
-       plate shift of 75.7 ps, because the bank's inductive loop carries more
+       VDD-mode efficiency. The first predriver is back, at 38.0 degrees and a
+       plate shift of 56.9 ps, because the bank's inductive loop carries more
        current at the switching instants.
    * - 3
      - A pfet VDD2 pull-up and a low-threshold nfet VDD pull-up do not track
@@ -224,22 +231,25 @@ the pa bench at tt on the extracted core unless another run is named.
      - INL budgeted per corner, or a VDD pull-up drive that tracks the pfet.
      - review_inl_transistors at every corner; onres prints the three path
        resistances at every corner
-     - Open with case 1. With ideal gate waves the 6, 2 and 4 um switches
-       stay within 1 LSB at every corner only when edges are 30 ps or faster
-       (scratch).
+     - Open with case 1. With ideal gate waves the switches stay within
+       1 LSB at every corner only when edges are 30 ps or faster (scratch).
+       The onres bench prints the three path resistances at every corner.
    * - 4
      - Idle cells sit on the ground switch and bow the curve below code 63.
      - high
      - The VDD pull-up and the ground switch match within 0.4 ohm.
      - pa prints inl_32_lsb at every corner
-     - 0.35 LSB at code 32 at tt; open at the other corners with case 1.
+     - 0.36 LSB at code 32 at tt and 0.35 at ff_hot, but 4.2 at ss_cold and
+       2.0 at ss_hot, open with case 1. The ground switch gives 6.1 ohm and
+       the VDD pull-up 18.6 ohm at ss_cold (onres bench).
    * - 5
      - The bank at TOP trims nothing, so both trim rows pass with zero loss.
      - high
      - The bank hangs on the L-match's shunt node through its own pin TUNE.
      - review_bank_peak at every corner; pa prints all eight trim codes
-     - Met at tt: best code 2, picked 0 to 1, trim loss at most 0.158 dB
-       with three mismatch samples.
+     - Met at tt (best code 2) and ff_hot (best code 4). At ss_cold and ss_hot
+       the best code is 0, open on the pending list. Trim loss is at most
+       0.226 dB at every corner and with three mismatch samples at tt.
    * - 6
      - The run time does not close: about twelve ngspice processes a pa run
        and over 300 CPU-minutes in all.
@@ -247,11 +257,14 @@ the pa bench at tt on the extracted core unless another run is named.
      - One ngspice process a pa run, seeded runs without back-off codes.
      - cpu_seconds and setup_cpu_seconds of every pa run; the README's
        table of CI time
-     - The pa bench runs in one process through libngspice, 874 CPU seconds
-       at tt for 126.5 cycles. The whole run's time is in the README.
+     - The pa bench runs in one process through libngspice, 1,028 CPU
+       seconds at tt for 136.5 cycles. The whole run's time and each bench's
+       share are in the README.
    * - 7
      - Full-code power has 0.28 dB of margin at ss_hot on the schematic.
      - medium
      - At least 6.5 dBm at the worst corner on the schematic.
      - pa.pout_dbm on the extracted core at every corner
-     - 7.97 dBm at tt on the extracted core; the corners are in the README.
+     - Met on the extracted core with 6.12 dBm at ss_hot, 6.38 at ss_cold,
+       8.41 at tt and 9.55 at ff_hot, which still leaves 1.1 dB over 5 dBm but
+       misses the 6.5 dBm aim by 0.4 dB.
