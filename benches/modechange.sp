@@ -1,5 +1,5 @@
 Lynsa mode changes of one unit at twelve phases of the carrier
-.options num_threads=1
+.options num_threads=1 klu
 .include $ROOT/spice/lynsa_load.spice
 .param period=416.667p edge=60p
 

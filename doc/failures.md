@@ -96,7 +96,7 @@ With the plate centred 20 ps after a clock edge, the pa bench's window held one 
 A second analysis stops Icarus with "This VVP simulation has already run and can not be reused", and ngspice exits with status 0. The pa bench, which now runs every analysis of a corner in one process through libngspice, drives EN and HI from level sources through the decoder's own output buffers, and the staircase and chip benches exercise the decoder.
 
 ### The ngspice library reads no .spiceinit
-Through libngspice no .spiceinit is read, so the pa runs used SPARSE. The bench sets its options by command and the deck sets KLU, which saves about 30% a cycle (pa bench, tt). The staircase deck at tt took 2,325 CPU seconds of analysis with SPARSE and 1,117 with KLU, with the same step amplitudes to 1 uV (sign-off run and a scratch copy of its deck), so the staircase and chip decks now set KLU too.
+Through libngspice no .spiceinit is read, so the pa runs used SPARSE. The bench sets its options by command and the deck sets KLU, which saves about 30% a cycle (pa bench, tt). The staircase deck at tt took 2,325 CPU seconds of analysis with SPARSE and 1,117 with KLU, with the same step amplitudes to 1 uV (sign-off run and a scratch copy of its deck), so the staircase and chip decks now set KLU too. The modechange deck at ss_cold went from 420 to 262 CPU seconds with the same runts and charge, and sets KLU as well.
 
 ### Set-up is 10 CPU seconds, not 100
 `rusage all` on a whole-macro deck at tt shows 7.4 s of subcircuit expansion and 3.8 s of parsing. The pa bench's saving from one process a run came mostly from KLU and from the adaptive ladder, not from the set-up.
