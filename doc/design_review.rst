@@ -82,7 +82,7 @@ First round
      - modechange (charge from VDD2 into VDD, runt pulses over a swept change
        phase, and pulses of a disabled unit)
      - Met at tt and ff_hot. At ss_cold four runts and 32.4 fC, at ss_hot
-       seven runts and 14.4 fC (modechange bench), still open.
+       seven runts and 14.2 fC (modechange bench), still open.
    * - 7
      - A capacitive detector tap with no DC path either forward-biases the
        detector or detects nothing, so the procedure keeps code 0.

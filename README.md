@@ -7,37 +7,38 @@ Lynsa is a 7-bit class-G switched-capacitor power amplifier macro on SKY130 for 
  CLKC, RSTN    (sky130_fd_sc_hd)                      |
                                                       v
  CKIN --> lynsa_clktree --CK[16:0]--> 17 x lynsa_predrv --GN, GP, GV--> lynsa_core --TOP--> Ls --+-- OUT (50 ohm)
-                                                                     63 Cu, switches   |         |
-                                          TRIM[2:0] --> lynsa_tune ---------------------+        Cm
+                                                                     63 Cu, switches            |
+                                                                                                +-- Cm
+                                              TRIM[2:0] --> lynsa_tune --TUNE-------------------+
  RFSNS --> lynsa_pkdet --PKO--> lynsa_cmp --> CMPO
  PDRST                            THR, CMPCK
 ```
 
-The series inductor and the L-match to 50 ohm (spice/lynsa_load.spice) are a lumped model with a Q of 15 outside the macro.
+The series inductor (6.1 nH) and the L-match's shunt capacitor Cm on the 50 ohm node OUT (spice/lynsa_load.spice) are a lumped model with a Q of 15 outside the macro. The tuning bank supplies most of the match's shunt capacitance through the pin TUNE, tied to OUT, where each step moves the power peak instead of dividing the array's voltage.
 
 ## Results
 
-The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with three mismatch samples where the row asks), on the schematic of every block. The figures come from the sign-off run of continuous integration (`signoff run signoff/lynsa.toml`, run by `.ci/run` on a clean clone on 2026-12-20), which ended in SIGNOFF OPEN. The core is not drawn yet, so no figure comes from an extracted layout.
+The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with three mismatch samples where the row asks). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from the sign-off run `signoff run signoff/lynsa.toml` of continuous integration: `.ci/run` on a clean clone of commit 10c0cbb with an empty HOME on 2026-12-20, which ended in SIGNOFF OPEN because every row that fails is on signoff/pending.
 
-| Row | Limit | Worst figure | At | Status |
-|---|---|---|---|---|
-| Full-code output power (pout_full) | at least 5 dBm | 5.28 dBm | ss_hot | met on the schematic, extracted core not built |
-| Full-code drain efficiency (de_full) | at least 22% | 35.75% | ff_hot | met on the schematic, extracted core not built |
-| Efficiency ratio at 3 dB back-off (de_ratio_3db) | at least 0.7 | 0.961 | ss_cold | met |
-| Efficiency ratio at 6 dB back-off (de_ratio_6db) | at least 0.7 | 1.185 | ss_cold | met |
-| AM-PM from 1/8 scale to full scale (ampm) | at most 10 deg | 18.84 deg | tt | missed |
-| Trim loss (trim_loss) | at most 1 dB | 0 dB | all | met |
-| Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.151 dB | tt sample 1 | met |
-| Total power at full code (power_total) | at most 40 mW | 36.34 mW | tt | met |
-| Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 0 | all | met |
-| Envelope order errors (chip_function) | 0 | 0 | tt | met |
-| Decoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | met |
-| Model INL, model falls, model agreement | | | | model not built |
-| Decoder flow violations and slack | | | | flow not built |
-| Stretch: full-code power 10 dBm | at least 10 dBm | 5.28 dBm | ss_hot | missed |
-| Stretch: efficiency ratios 0.85 | at least 0.85 | 0.961 and 1.185 | ss_cold | met |
+| Row | Limit | Worst figure | At | Source | Status |
+|---|---|---|---|---|---|
+| Full-code output power (pout_full) | at least 5 dBm | 6.12 dBm | ss_hot | schematic, extracted core | met |
+| Full-code drain efficiency (de_full) | at least 22% | 48.3% | ff_hot | schematic, extracted core | met |
+| Efficiency ratio at 3 dB back-off (de_ratio_3db) | at least 0.7 | 0.845 | ss_cold | schematic, extracted core | met |
+| Efficiency ratio at 6 dB back-off (de_ratio_6db) | at least 0.7 | 0.956 | ss_cold | schematic, extracted core | met |
+| AM-PM from 1/8 scale to full scale (ampm) | at most 10 deg | 38.0 deg | tt | schematic, extracted core | missed |
+| Trim loss (trim_loss) | at most 1 dB | 0.226 dB | tt | schematic, extracted core | met |
+| Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.222 dB | tt | schematic, extracted core | met |
+| Total power at full code (power_total) | at most 40 mW | 36.7 mW | tt | schematic, extracted core | met |
+| Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 2 | ss_cold | schematic, extracted core | missed at ss_cold (2) and ss_hot (1) |
+| Envelope order errors (chip_function) | 0 | 0 | tt | schematic, extracted core | met |
+| Decoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | logic simulation | met |
+| Model INL, model falls, model agreement | | | | | model not built |
+| Decoder flow violations and slack | | | | | flow not built |
+| Stretch: full-code power 10 dBm | at least 10 dBm | 6.12 dBm | ss_hot | schematic, extracted core | missed |
+| Stretch: efficiency ratios 0.85 | at least 0.85 | 0.845 and 0.956 | ss_cold | schematic, extracted core | 3 dB ratio missed |
 
-In the same run the full code gives 7.7 dBm at 42.5% drain efficiency at tt. The picked trim code is 0 at every corner, because each step of the tuning bank lowers the output (second review round, case 1, in doc/design_review.rst). The project's own rows for the design review's findings and the block benches are met except the switch resistances, the plate capacitance, the driver capacitance, the mode changes at the slow corners and the bank's peak, which are all on the pending list.
+At tt the full code gives 8.41 dBm at 55.3% drain efficiency, and 9.55 dBm at 48.3% at ff_hot. The array is not yet linear at the slow corners. Its largest amplitude INL against the line through full code is 3.2 LSB at tt, 14.6 LSB at ss_cold, 9.1 LSB at ss_hot and 0.77 LSB at ff_hot (pa bench, codes 16 to 89), because on VDD the ground switch's gate waits for a slow edge that grows at the slow corners (doc/failures.md, ground switch gate a runt at ss_cold). The project's own rows for the design review's findings and the block benches are met except those on the pending list.
 
 Open rows and their reasons are listed in signoff/pending.
 
@@ -48,13 +49,13 @@ Open rows and their reasons are listed in signoff/pending.
 | lynsa_decoder | rtl/lynsa_decoder.sv | Registered code to per-unit enable EN and supply select HI, code 127 saturated to 126, every output straight from a flip-flop |
 | lynsa_clktree | cells/lynsa_clktree.sch | Phase clock CKIN to 17 matched outputs |
 | lynsa_predrv | cells/lynsa_predrv.sch | One a unit: captures EN and HI on the falling clock edge, drives the unit's three gate nets with break-before-make |
-| lynsa_core | cells/lynsa_core.sch | 63 cap_mim_m3_1 units of 15 fF, each with a VDD2 pfet, a ground nfet and a low-threshold VDD nfet |
-| lynsa_tune | cells/lynsa_tune.sch | 3-bit switched-capacitor bank from TOP to ground |
+| lynsa_core | cells/lynsa_core.sch, layout/lynsa_core.tcl | 63 cap_mim_m3_1 units of 15 fF, each with a VDD2 pfet, a ground nfet and a low-threshold VDD nfet, drawn as 8 by 8 sites with point-symmetric unary quads |
+| lynsa_tune | cells/lynsa_tune.sch | 3-bit switched-capacitor bank from TUNE to ground |
 | lynsa_pkdet | cells/lynsa_pkdet.sch | Biased capacitive tap of RFSNS, diode-connected nfet onto a hold capacitor, bleed and reset |
 | lynsa_cmp | cells/lynsa_cmp.sch | StrongARM comparator behind pfet source followers, with a pair that cancels the strobe kickback, and an SR latch |
 | lynsa_pa | spice/lynsa_pa.spice | Connects the analog blocks |
 
-Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U14 (bits 2 to 16, four Cu each).
+Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U14 (bits 2 to 16, four Cu each). A picture of the drawn core is in doc/lynsa_core.png.
 
 ## Ports
 
@@ -67,23 +68,42 @@ Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U
 | THR | in, analog | Comparator threshold from the tester |
 | CMPO | out | Comparator decision, high when the detector is above THR |
 | TOP | out, RF | Array top plate, to the series inductor |
+| TUNE | in, RF | Tuning bank, to the L-match's shunt node |
 | RFSNS | in, RF | Sense tap of the 50 ohm node |
 | VDD, VDD2, VDRV, VSS | supply | 0.9 V, 1.8 V, 1.8 V for drivers and clock, ground |
 
 ## Building and testing
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs xschem, ngspice, Icarus Verilog, Yosys and the SKY130 kit under $PDK_ROOT.
+The project needs the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs xschem, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit under $PDK_ROOT.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists every cell from its schematic and builds the decoder images for ngspice |
+| `make` | Netlists every cell from its schematic, draws the core with Magic and builds the decoder images for ngspice |
 | `make test` | The test command: unit tests of the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make picture` | Draws doc/lynsa_core.png from the core's layout with KLayout |
+| `make crossed` | Runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md (about 40 minutes, outside CI) |
 | `signoff sim signoff/lynsa.toml BENCH --corner tt` | One bench at one corner while designing |
 
-Continuous integration runs `.ci/run`, which installs what it uses, builds everything from source and calls `make test`.
+Continuous integration runs `.ci/run`, which installs what it uses, builds everything from source and calls `make test`. signoff/core.toml judges the drawn core alone (DRC, LVS and its array capacitance) and signoff/lynsa.toml the whole macro.
 
-Items not met yet, and parts not built yet, are listed in signoff/pending with their measured figure and reason. The design review's findings and their status are in doc/design_review.rst, and design failures in doc/failures.md.
+Items not met yet, and parts not built yet, are listed in signoff/pending with their measured figure and reason. The design review's findings and their status are in doc/design_review.rst, design failures in doc/failures.md, and the crossed corners in doc/crossed_corners.md.
 
 ## Simulation cost
 
-Every bench keeps to a budget of carrier cycles. The pa bench runs 126 cycles at tt and 110 at the other corners, the staircase 135 and the chip bench 100. With about 1,600 transistors in the macro and the 34 buffer cells that carry the decoder's outputs, the whole circuit costs about 10 CPU seconds a carrier cycle in ngspice on one thread. The pa bench timed its runs at 9.8 s a cycle at tt and 11 to 11.6 s at the other corners (pa bench, `signoff sim`, schematic). The whole of `.ci/run` took 46.5 minutes on 8 cores, with 303 CPU minutes, which is well over the 30 minutes that continuous integration aims at.
+The pa bench loads the whole macro once a run into the ngspice library and changes the trim code, the envelope code and the tester's ladder between analyses. A run spends 12 to 15 CPU seconds on set-up, then 7.0 to 7.6 CPU seconds a carrier cycle with KLU, and holds 1.8 GB. The nominal run at each corner takes the eight trim runs and the code runs (122 to 137 carrier cycles), and the three seeded runs at tt, which judge only the trim loss, take the trim runs alone (85 to 95 cycles). The staircase, chip and modechange decks also use KLU, which halved the staircase's time at tt (1,117 against 2,325 CPU seconds, same step amplitudes).
+
+That `.ci/run` took 31.5 minutes of wall time and 221 CPU-minutes on 8 cores (GNU time over the whole script, user and system time). The sign-off of lynsa spent 1,726 s on its benches and 111 s on the planted faults, and the core's own sign-off about a minute. The benches' analyses add up to 202 CPU-minutes, about 1% over the 200 CPU-minutes that we aim at. On a 2-core machine the same run would need about 110 minutes, close to the CI limit of 120.
+
+| Bench | Runs | CPU minutes | Share |
+|---|---|---|---|
+| pa | 7 | 96.8 | 47.9% |
+| staircase | 4 | 60.6 | 30.0% |
+| modechange | 4 | 17.1 | 8.5% |
+| chip | 1 | 12.2 | 6.1% |
+| edges | 4 | 7.2 | 3.5% |
+| drvenergy | 1 | 4.8 | 2.4% |
+| pkdet | 4 | 2.3 | 1.2% |
+| cmp | 4 | 0.6 | 0.3% |
+| tune | 4 | 0.3 | 0.2% |
+
+The CPU minutes are the analysis times in each ngspice log and the pa bench's own cpu_seconds, from the build folder of that run. The onres, powerup and decoder benches print no CPU time and are not counted.
