@@ -19,6 +19,9 @@ Moved to OUT as it was, the 71 fF bank with ls 5.0 nH and cm 1.62 pF changed the
 ### Open bank squeezes out cm
 A Q of 30 at ss_hot needs 250 um switches, whose junction and overlap keep a quarter of each slice when it is open, so the open bank alone is 0.75 pF. cm fell to 0.16 pF, and most of the L-match's shunt capacitance is now the bank. With a 10 um gate pull-down the plate swing coupled through the switch's overlap and the open bank's Q fell to 25 at tt; a 60 um pull-down gives 53 (tune bench).
 
+### Bank peak below the first step at the slow corners
+With the extracted core the best trim code is 2 at tt and 4 at ff_hot but 0 at ss_cold and ss_hot (sign-off run), where the array and the bank's open slices both grow with the capacitors and the peak falls below code 0. A lumped estimate of the loop put the peak's shunt capacitance 0.2 to 0.4 pF higher at the high capacitor corner with ls 5.8 or 5.5 nH. Two attempts with the whole macro (scratch pa runs, nominal, all four corners) lowered cm to 0.05 pF and took ls to 5.8 and to 5.5 nH. ss_cold moved to code 1, but ss_hot stayed at code 0 in both (6.22 against 6.20 dBm at codes 0 and 1 with 5.8 nH, 6.28 against 6.23 with 5.5 nH), ff_hot fell from 4 to 3 at 5.5 nH, and INL at ss_cold rose to 15.6 and 16.7 LSB. AM-PM at tt improved only to 36.3 and 34.8 degrees. We kept ls 6.1 nH and cm 0.16 pF, and the row stays open.
+
 ### Bank switch stress near resonance
 At TOP the bank saw 1.77 V of swing at ff_hot, and an open plate reached 2.1 V across a 1.8 V switch until a fixed capacitor under each plate held it to 0.58 of TOP (tune bench). At OUT the swing is about 1 V, the switch's own junction holds an open plate to 0.75 of TUNE (1.75 V at most), and the divider capacitor is gone (tune bench, 1.905 V worst across a device at ff_hot, which is a closed switch's gate at VDRV).
 
