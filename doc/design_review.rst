@@ -248,8 +248,10 @@ the pa bench at tt on the extracted core unless another run is named.
      - The bank hangs on the L-match's shunt node through its own pin TUNE.
      - review_bank_peak at every corner; pa prints all eight trim codes
      - Met at tt (best code 2) and ff_hot (best code 4). At ss_cold and ss_hot
-       the best code is 0, open on the pending list. Trim loss is at most
-       0.226 dB at every corner and with three mismatch samples at tt.
+       the best code is 0, open on the pending list. Two loop retunings moved
+       ss_cold to code 1 but left ss_hot at 0 (scratch pa runs). Trim loss is
+       at most 0.226 dB at every corner and with three mismatch samples at
+       tt.
    * - 6
      - The run time does not close: about twelve ngspice processes a pa run
        and over 300 CPU-minutes in all.
