@@ -88,7 +88,7 @@ Three predrivers were tried, each with codes 16 to 126 on the whole macro at tt 
 The second-round predriver's interlock gates were minimum width and settled after CK's low phase at a VDD to VDD2 change, so three VDD2 pulses peaked at 1.0 to 1.1 V (modechange bench, tt). At 1 and 1.5 um they settled in time and the bench counted no runt. That predriver was not kept.
 
 ### Ground switch gate a runt at ss_cold
-On VDD the ground switch waits for run to fall, and run falls through one 0.57 um nfet so that GN turns on after GV turns off. That delay comes from a slow edge, so it grows at the slow corner while run's rise stays fast. In the edges bench at ss_cold (scratch copy of the sign-off deck, schematic predriver, extracted core) GN of the VDD unit rose for 125 ps, peaked at 1.05 V and fell again, and the VDD plate swung only between 0.37 and 0.84 V, which the bench reads as a duty of 74%. At ff_hot the same delay is short and the duty is 44%. Widening that nfet to 0.75 and 0.95 um (scratch copies of the edges deck) cut the offset at ss_cold from 11.1 to 3.8 and 2.5 ps but brought the VDD duty to 38 and 32% there and to 38 and 35% at ff_hot, so no width of it serves both corners. The fix is a delay made of fast edges, as the architecture's linearity section asks, which the second predriver round tried without keeping VDD mode efficient. The rows review_duty_vdd and review_edge_offset stay open.
+On VDD the ground switch waits for run to fall, and run falls through one 0.57 um nfet so that GN turns on after GV turns off. That delay comes from a slow edge, so it grows at the slow corner while run's rise stays fast. In the edges bench at ss_cold (scratch copy of the sign-off deck, schematic predriver, extracted core) GN of the VDD unit rose for 125 ps, peaked at 1.05 V and fell again, and the VDD plate swung only between 0.37 and 0.84 V, which the bench reads as a duty of 74%. At ff_hot the same delay is short and the duty is 44%. Widening that nfet to 0.75 and 0.95 um (scratch copies of the edges deck) cut the offset at ss_cold from 11.1 to 3.8 and 2.5 ps but brought the VDD duty to 38 and 32% there and to 38 and 35% at ff_hot, so no width of it serves both corners. The fix is a delay made of fast edges, as the architecture's linearity section asks, which the second predriver round tried without keeping VDD mode efficient. The rows review_duty_vdd and review_edge_offset stay open. The same runt makes a VDD cell add little at the slow corners, so the largest INL is 14.6 LSB at ss_cold and 9.1 LSB at ss_hot, and the staircase falls where B0 and B1 hand over to a unary unit (codes 56 to 57 and 59 to 60 at ss_cold, 59 to 60 at ss_hot, sign-off run), which stay open with it.
 
 ### Plate centre with a pulse cut by the run's end
 With the plate centred 20 ps after a clock edge, the pa bench's window held one whole plate pulse for two clock edges, because the last pulse had no fall before the run ended, and the bench stopped. A window now accepts one pulse fewer than it has clock edges, and still fails on two pulses in one period or none.
@@ -112,6 +112,9 @@ The pa bench gave its tester strobe as one PWL of 97 points altered between anal
 
 ### Plots kept for the whole session
 ngspice keeps every analysis's plot until the session ends, so a pa process grew from 1.8 GB after set-up to 3.4 GB after about ten analyses, and twelve runs at once ran the machine out of memory. The simulator now destroys the plots before each analysis, and a pa process stays at 1.8 GB.
+
+### A planted fault on a row that already fails
+The predriver fault that widens the run nfet was judged on review_duty_vdd, which the clean circuit already misses at ss_cold and ff_hot, so the fault could not turn a passing item into a failing one. It is now judged on review_duty_vdd2, which the clean circuit meets at all four corners (49.3 to 53.7%) and the fault takes to 28% at tt (edges bench on a patched copy).
 
 ### Parallel runs of one bench clobber each other
 Two `signoff sim` runs of the same bench and configuration share one folder, so running two corners at once mixed up their figures. Runs of one bench go one after another.
