@@ -1,5 +1,5 @@
 Lynsa VDRV energy at full code: clock tree, every predriver and the real core
-.options num_threads=1
+.options num_threads=1 klu
 .include $ROOT/spice/lynsa_load.spice
 .param period=416.667p
 

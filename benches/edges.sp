@@ -1,5 +1,5 @@
 Lynsa plate-edge alignment of a VDD unit against a VDD2 unit
-.options num_threads=1
+.options num_threads=1 klu
 .include $ROOT/spice/lynsa_load.spice
 .param period=416.667p
 

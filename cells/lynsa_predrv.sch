@@ -13,18 +13,18 @@ C {devices/opin.sym} -200 200 0 0 {name=p6 lab=GV}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=VDRV}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=VSS}
 T {Flip-flop clock.} 0 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 0 0 0 {name=MCBP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 40 0 0 0 {name=MCBP L=0.15 W=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 -30 0 0 {name=l1 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 60 30 0 0 {name=l2 sig_type=std_logic lab=clock_bar}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=VDRV}
-T {2 um, clock_bar drives the flops' clocked gates} 40 45 0 0 0.15 0.15 {}
+T {3.5 um, clock_bar rises fast, since GV's turn-off runs through it} 40 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MCBN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=clock_bar}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {1 um, half the pfet} 200 45 0 0 0.15 0.15 {}
+T {1 um} 200 45 0 0 0.15 0.15 {}
 T {EN and HI flip-flops: capture on the falling edge, so the held bits change only while the plate} 0 20 0 0 0.25 0.25 {}
 T {is grounded. HI is held inverted, the only polarity the logic uses. The masters' input stages are} 0 40 0 0 0.25 0.25 {}
 T {1.5/1 um and their inverters 1/0.6 um, because each drives a slave's wide inputs within CK's high} 0 60 0 0 0.25 0.25 {}
@@ -302,7 +302,7 @@ T {1.2 um} 520 725 0 0 0.15 0.15 {}
 T {Ground. The narrow nfets delay run's fall, so GN turns on after GP has risen past the VDD2} 0 720 0 0 0.25 0.25 {}
 T {pull-up's threshold, then fast through its wide pfet. In VDD mode the second nfet is off, and GN turns on} 0 740 0 0 0.25 0.25 {}
 T {later by about as much as a VDD2 plate's larger swing delays its own fall. GN turns off fast through its nfet.} 0 760 0 0 0.25 0.25 {}
-T {run_n 0.57 um sets the VDD plate's duty. At 0.5 um GN no longer reaches VDRV at ss_cold in VDD mode.} 0 780 0 0 0.25 0.25 {}
+T {run_n 0.72 um sets when GN turns on in VDD mode. Below about 0.65 um GN is a runt at ss_cold.} 0 780 0 0 0.25 0.25 {}
 T {high_held drives the 10 um pfet of mid_clock, so HH is 1.5/0.8 um.} 0 800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 860 0 0 {name=MHHP L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 830 0 0 {name=l185 sig_type=std_logic lab=VDRV}
@@ -322,12 +322,12 @@ C {devices/lab_pin.sym} 380 890 0 0 {name=l194 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 340 860 0 0 {name=l195 sig_type=std_logic lab=run_bar}
 C {devices/lab_pin.sym} 380 860 0 0 {name=l196 sig_type=std_logic lab=VDRV}
 T {1.95 um, run rises and turns GN off} 360 905 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 860 0 0 {name=MRNN L=0.15 W=0.57 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 860 0 0 {name=MRNN L=0.15 W=0.72 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 830 0 0 {name=l197 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 540 890 0 0 {name=l198 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 860 0 0 {name=l199 sig_type=std_logic lab=run_bar}
 C {devices/lab_pin.sym} 540 860 0 0 {name=l200 sig_type=std_logic lab=VSS}
-T {0.57 um, slow fall delays GN's turn-on, sets the VDD duty} 520 905 0 0 0.15 0.15 {}
+T {0.72 um, slow fall delays GN's turn-on, at 0.62 um GN is a runt at ss_cold} 520 905 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 860 0 0 {name=MRNF L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 830 0 0 {name=l201 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 700 890 0 0 {name=l202 sig_type=std_logic lab=run_fast}
@@ -433,6 +433,8 @@ T {falling edge ahead of GN, and run turns GV on after GN is off. GP in the requ
 T {VDD2 pull-up conducts. In VDD2 mode mid_clock is held low and the request's nfet stack floats.} 0 1260 0 0 0.25 0.25 {}
 T {high_held_bar stays out of the request: mid_clock already carries the mode, and the extra nfet} 0 1280 0 0 0.25 0.25 {}
 T {loaded the HI slave so much that it could not finish within CK's low phase.} 0 1300 0 0 0.25 0.25 {}
+T {The VDD path is skewed: clock_bar's pfet, mid_clock's nfet, the request's pfet and GV's nfet are wide for a fast} 2000 1220 0 0 0.25 0.25 {}
+T {turn-off, the request's stack and GV's pfet for a fast turn-on, so the VDD plate's edges meet the VDD2 plate's.} 2000 1240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 1360 0 0 {name=MMCP1 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 1330 0 0 {name=l265 sig_type=std_logic lab=mc_1}
 C {devices/lab_pin.sym} 60 1390 0 0 {name=l266 sig_type=std_logic lab=mid_clock}
@@ -445,24 +447,24 @@ C {devices/lab_pin.sym} 220 1390 0 0 {name=l270 sig_type=std_logic lab=mc_1}
 C {devices/lab_pin.sym} 180 1360 0 0 {name=l271 sig_type=std_logic lab=high_held}
 C {devices/lab_pin.sym} 220 1360 0 0 {name=l272 sig_type=std_logic lab=VDRV}
 T {10 um, in series with high_held} 200 1405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1360 0 0 {name=MMCN1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1360 0 0 {name=MMCN1 L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1330 0 0 {name=l273 sig_type=std_logic lab=mid_clock}
 C {devices/lab_pin.sym} 380 1390 0 0 {name=l274 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 1360 0 0 {name=l275 sig_type=std_logic lab=clock_bar}
 C {devices/lab_pin.sym} 380 1360 0 0 {name=l276 sig_type=std_logic lab=VSS}
-T {2 um} 360 1405 0 0 0.15 0.15 {}
+T {3.5 um, mid_clock falls fast} 360 1405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1360 0 0 {name=MMCN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1330 0 0 {name=l277 sig_type=std_logic lab=mid_clock}
 C {devices/lab_pin.sym} 540 1390 0 0 {name=l278 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 1360 0 0 {name=l279 sig_type=std_logic lab=high_held}
 C {devices/lab_pin.sym} 540 1360 0 0 {name=l280 sig_type=std_logic lab=VSS}
 T {0.42 um} 520 1405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1360 0 0 {name=MMDP1 L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1360 0 0 {name=MMDP1 L=0.15 W=9 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1330 0 0 {name=l281 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 700 1390 0 0 {name=l282 sig_type=std_logic lab=mid_drive_bar}
 C {devices/lab_pin.sym} 660 1360 0 0 {name=l283 sig_type=std_logic lab=mid_clock}
 C {devices/lab_pin.sym} 700 1360 0 0 {name=l284 sig_type=std_logic lab=VDRV}
-T {6 um, GV's request falls as the run ends} 680 1405 0 0 0.15 0.15 {}
+T {9 um, GV's request ends fast, so GV is off before GN rises} 680 1405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1360 0 0 {name=MMDP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1330 0 0 {name=l285 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 860 1390 0 0 {name=l286 sig_type=std_logic lab=mid_drive_bar}
@@ -475,33 +477,33 @@ C {devices/lab_pin.sym} 1020 1390 0 0 {name=l290 sig_type=std_logic lab=mid_driv
 C {devices/lab_pin.sym} 980 1360 0 0 {name=l291 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1020 1360 0 0 {name=l292 sig_type=std_logic lab=VDRV}
 T {0.42 um} 1000 1405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1360 0 0 {name=MMDN1 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1360 0 0 {name=MMDN1 L=0.15 W=7.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1330 0 0 {name=l293 sig_type=std_logic lab=mid_drive_bar}
 C {devices/lab_pin.sym} 1180 1390 0 0 {name=l294 sig_type=std_logic lab=md_1}
 C {devices/lab_pin.sym} 1140 1360 0 0 {name=l295 sig_type=std_logic lab=mid_clock}
 C {devices/lab_pin.sym} 1180 1360 0 0 {name=l296 sig_type=std_logic lab=VSS}
-T {3 um in series} 1160 1405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1360 0 0 {name=MMDN2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {7.5 um in series, GV's request starts within a stage of GN's turn-off} 1160 1405 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1360 0 0 {name=MMDN2 L=0.15 W=7.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1330 0 0 {name=l297 sig_type=std_logic lab=md_1}
 C {devices/lab_pin.sym} 1340 1390 0 0 {name=l298 sig_type=std_logic lab=md_2}
 C {devices/lab_pin.sym} 1300 1360 0 0 {name=l299 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1340 1360 0 0 {name=l300 sig_type=std_logic lab=VSS}
-T {3 um} 1320 1405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1360 0 0 {name=MMDN3 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {7.5 um} 1320 1405 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1360 0 0 {name=MMDN3 L=0.15 W=7.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1330 0 0 {name=l301 sig_type=std_logic lab=md_2}
 C {devices/lab_pin.sym} 1500 1390 0 0 {name=l302 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1460 1360 0 0 {name=l303 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1500 1360 0 0 {name=l304 sig_type=std_logic lab=VSS}
-T {3 um} 1480 1405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 1360 0 0 {name=MGVP L=0.15 W=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {7.5 um} 1480 1405 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 1360 0 0 {name=MGVP L=0.15 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1660 1330 0 0 {name=l305 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 1660 1390 0 0 {name=l306 sig_type=std_logic lab=GV}
 C {devices/lab_pin.sym} 1620 1360 0 0 {name=l307 sig_type=std_logic lab=mid_drive_bar}
 C {devices/lab_pin.sym} 1660 1360 0 0 {name=l308 sig_type=std_logic lab=VDRV}
-T {10 um, GV rises into four lvt gates} 1640 1405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1360 0 0 {name=MGVN L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {20 um, GV rises fast into four lvt gates and sets the VDD duty} 1640 1405 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1360 0 0 {name=MGVN L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1330 0 0 {name=l309 sig_type=std_logic lab=GV}
 C {devices/lab_pin.sym} 1820 1390 0 0 {name=l310 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 1360 0 0 {name=l311 sig_type=std_logic lab=mid_drive_bar}
 C {devices/lab_pin.sym} 1820 1360 0 0 {name=l312 sig_type=std_logic lab=VSS}
-T {4 um, GV falls fast} 1800 1405 0 0 0.15 0.15 {}
+T {6 um, GV falls fast} 1800 1405 0 0 0.15 0.15 {}

@@ -10,6 +10,9 @@ The plan's nfet_01v8 VDD pull-up, with its body at VSS, showed 41 kohm um on the
 ### Switches sized to the plan's resistance targets wasted power
 With 14.4 um VDD2 pull-ups, 6 um ground switches and 16 um VDD pull-ups per cell (5, 2.5 and 8 ohm for the array at ss_cold), full code gave 7.9 dBm at 25% drain efficiency at tt with ideal gate drive (scratch). The plate's junctions and the pull-up's gate charge, drawn through VDD2, cost more than the switch resistance saved. A width sweep put the peak of efficiency at 7.2, 3 and 8 um (30%), which we took. The array now misses the plan's 5 ohm for the VDD2 pull-ups and the 0.6 pF plate budget, and both stay on the pending list.
 
+### Switches at the architecture's resistance with the real predriver
+Two more attempts on the switch and plate rows kept the drawn core's wiring and scaled its switches in the extraction, with the last predriver stages of each gate net scaled alike (scratch pa runs). Both miss the specification's 40 mW before any resistance row is met. At the architecture's targets (VDD2 pull-up 11.5 um, ground switch 2.5 um, VDD pull-up 14 um) tt gave 7.56 dBm at 46.3% drain efficiency, 40.3 mW in all (28.0 mW on VDRV), 10.8 LSB of INL and 32.4 degrees, and at ss_cold the output fell below the tester's ladder, because the stages ahead of the last ones were not scaled. Halfway there (8.4, 2.24 and 9.6 um) tt gave 8.71 dBm at 50.0%, 41.4 mW and 6.8 LSB, and ss_cold 2.51 dBm at 35.6% and 16.5 LSB. The present sizes give 8.41 dBm at 55.3% and 36.7 mW (sign-off run), so the switches stay as they are and the four rows stay open.
+
 ### Tuning bank could not reach the power peak
 With the bank at TOP, seven 71 fF slices and ls 5.0 nH, every trim code lowered the output at every corner, so the best code was 0 and both trim rows passed only because the bank trimmed nothing (pa bench at tt, ss_cold and ff_hot). A shunt capacitance at TOP divides the array's own voltage, and with about 33 ohm of loop resistance the power peak needs less capacitance at TOP than the array alone. The bank now hangs on the L-match's shunt node OUT through its own pin TUNE, where it does not divide the array's voltage.
 
@@ -56,6 +59,9 @@ With the leaner predriver the chip bench at tt gave 12 order errors, and every c
 ### Mode changes at the slow corners
 With the leaner predriver and its wider masters the modechange bench shows three runts and 16.5 fC from VDD2 into VDD at ss_cold, and two runts at ss_hot. The flip-flops' clock inverter lags CK by about 97 ps at ss_cold, so the slaves have only about 90 ps to write, and the first VDD2 pulse after EN rises is short. At the change that raises EN and lowers HI together, HI is taken a cycle late. This stays open.
 
+### Mode changes with the skewed VDD path
+The skewed VDD path raised the runts from 4 and 7 to 7 and 12 at ss_cold and ss_hot (sign-off run). Scratch copies of the modechange deck with other variants gave 6 and 6 runts with the flip-flops' clock inverter left at 2 um, where the edge offset grew to 8.3 ps, and 8 and 17 runts with a separate 3.5/1.5 um inverter for mid_clock. Every gate added on CK slows the clock tree's output at the slow corners, and the slaves' window to write shrinks with it, which points at the tree's last stage. A stronger tree was not tried, because total power at tt is 39.6 mW against the specification's 40 mW.
+
 ### Edges bench paired different pulses
 At ss_cold the path from the clock to the plates approaches a carrier period, so the edges bench took the VDD plate's pulse from one cycle and the VDD2 plate's from the next, and its measure found no crossing (full sign-off run). The bench now takes the VDD plate's pulse that starts within half a period of the VDD2 plate's pulse, and prints figures at every corner (edges bench).
 
@@ -88,7 +94,28 @@ Three predrivers were tried, each with codes 16 to 126 on the whole macro at tt 
 The second-round predriver's interlock gates were minimum width and settled after CK's low phase at a VDD to VDD2 change, so three VDD2 pulses peaked at 1.0 to 1.1 V (modechange bench, tt). At 1 and 1.5 um they settled in time and the bench counted no runt. That predriver was not kept.
 
 ### Ground switch gate a runt at ss_cold
-On VDD the ground switch waits for run to fall, and run falls through one 0.57 um nfet so that GN turns on after GV turns off. That delay comes from a slow edge, so it grows at the slow corner while run's rise stays fast. In the edges bench at ss_cold (scratch copy of the sign-off deck, schematic predriver, extracted core) GN of the VDD unit rose for 125 ps, peaked at 1.05 V and fell again, and the VDD plate swung only between 0.37 and 0.84 V, which the bench reads as a duty of 74%. At ff_hot the same delay is short and the duty is 44%. Widening that nfet to 0.75 and 0.95 um (scratch copies of the edges deck) cut the offset at ss_cold from 11.1 to 3.8 and 2.5 ps but brought the VDD duty to 38 and 32% there and to 38 and 35% at ff_hot, so no width of it serves both corners. The fix is a delay made of fast edges, as the architecture's linearity section asks, which the second predriver round tried without keeping VDD mode efficient. The rows review_duty_vdd and review_edge_offset stay open. The same runt makes a VDD cell add little at the slow corners, so the largest INL is 14.6 LSB at ss_cold and 9.1 LSB at ss_hot, and the staircase falls where B0 and B1 hand over to a unary unit (codes 56 to 57 and 59 to 60 at ss_cold, 59 to 60 at ss_hot, sign-off run), which stay open with it.
+On VDD the ground switch waits for run to fall, and run falls through one 0.57 um nfet so that GN turns on after GV turns off. That delay comes from a slow edge, so it grows at the slow corner while run's rise stays fast. In the edges bench at ss_cold (scratch copy of the sign-off deck, schematic predriver, extracted core) GN of the VDD unit rose for 125 ps, peaked at 1.05 V and fell again, and the VDD plate swung only between 0.37 and 0.84 V, which the bench reads as a duty of 74%. At ff_hot the same delay is short and the duty is 44%. Widening that nfet to 0.75 and 0.95 um (scratch copies of the edges deck) cut the offset at ss_cold from 11.1 to 3.8 and 2.5 ps but brought the VDD duty to 38 and 32% there and to 38 and 35% at ff_hot, so no width of it serves both corners. The fix is a delay made of fast edges, as the architecture's linearity section asks, which the second predriver round tried without keeping VDD mode efficient. The rows review_duty_vdd and review_edge_offset stayed open until the skewed VDD path below. The same runt makes a VDD cell add little at the slow corners, so the largest INL is 14.6 LSB at ss_cold and 9.1 LSB at ss_hot, and the staircase falls where B0 and B1 hand over to a unary unit (codes 56 to 57 and 59 to 60 at ss_cold, 59 to 60 at ss_hot, sign-off run), which stay open with it.
+
+### Ground delay from fast edges, third round
+Three more predrivers tried to delay GN on VDD with fast edges instead of run's slow fall (scratch copies of the edges deck with the extracted core, all four corners). The present predriver gives offsets of 8.5, 11.1, 12.2 and 8.6 ps and VDD duties of 46.6, 73.9, 53.6 and 44.0% at tt, ss_cold, ss_hot and ff_hot in the same runs.
+
+The first let run fall on VDD only once mid_drive_bar had risen, through three 3 um nfets in series (run_bar, mid_drive_bar, high_blocked), so that GN waits for GV's driver to turn. At tt the offset grew to 39 ps with a VDD duty of 51.5%, and at ss_cold and ss_hot GN never rose (0.02 V). The ground path on VDD is then five stages from CK's fall (clock_bar, mid_clock, mid_drive_bar, run, GN), and at ss_cold mid_drive_bar rose only as run_bar fell again for the next pulse, so run never saw both.
+
+The second added a transmission-gate copy of CK, a non-inverting stage as slow as an inverter, so that GV falls one stage earlier and the two edges of the VDD plate get the same number of stages. The copy fed a fourth nfet and a 4 um pfet of mid_drive_bar. With 1 and 2.5 um gates the four-high stack left mid_drive_bar above 1.3 V and GV never rose at tt, and with a 20 um gate the extra load pulled the clock tree's output down to a swing of 0.36 to 1.18 V. The tree cannot drive a second gate load in each unit without its own redesign.
+
+The third fed GN back onto run's fall (an nfet gated by GN in series with one gated by run_bar, 0.42 and 1 um) so that a late GN still completes its swing. The extra devices load run before GN reaches a threshold, so GN peaked lower at ss_cold (0.98 and 0.84 V against 1.06 V), the VDD duty at ss_hot rose to 57.7 and 69.7%, and tt and ff_hot barely moved (offset 9.2 to 10.6 ps, duty 43.7 to 47.3%).
+
+The VDD pull-up's gate has the other parity of stages from CK than GN and GP, so with one clock phase a VDD-mode interlock costs a whole stage, which does not fit the half period at ss_cold, and a half-stage delay needs a second clock phase. A clock tree that delivers CK and its complement with matched delay, so that GV is timed from the complement, stays the clean fix. These three count as attempts on review_inl_transistors and staircase_monotonic, whose falls come from the same runt. None was run on the pa or staircase bench, since none brought GN to a full swing at ss_cold. The next entry is what we kept.
+
+### Skewed VDD path
+What the third round missed was speed in GV's own path. Timing one VDD unit at tt (scratch edges deck) showed GV rising 267 ps after CK's rise and falling 155 ps after its fall, while GN rose 194 ps after the fall, so the VDD plate's centre sat late and only run's slow edge held GN back long enough. We skewed the path instead of adding a stage. On the turn-off edge clock_bar's pfet (2 to 3.5 um), mid_clock's nfet (2 to 3.5 um), the request's pfet (6 to 9 um) and GV's nfet (4 to 6 um) are wider, and on the turn-on edge the request's three-high stack (3 to 7.5 um) and GV's pfet (10 to 20 um). GV then turns off early enough that run's nfet can be stronger (0.57 to 0.72 um) and GN reaches 1.36 V at ss_cold instead of peaking at 1.06 V. At 0.62 um GN is a runt at ss_cold again, so the width keeps that margin.
+
+In the sign-off run of this predriver (extracted core) the edges bench gives offsets of 3.1, 0.9, 1.0 and 2.1 ps and VDD duties of 46.9, 50.0, 47.6 and 45.8% at tt, ss_cold, ss_hot and ff_hot, so review_edge_offset and review_duty_vdd are met. The largest INL fell from 14.6 to 5.2 LSB at ss_cold, from 9.1 to 6.1 at ss_hot and from 3.2 to 2.3 at tt, but rose from 0.8 to 1.3 LSB at ff_hot. AM-PM at tt fell from 38.0 to 26.7 degrees, the plate shift from 56.9 to 47.0 ps, and the charge from VDD2 into VDD at a mode change from 32.4 to 10.3 fC at ss_cold. The cost is drain efficiency and power. Full code gives 8.35 dBm at 50.2% and 39.6 mW in all at tt, where the previous predriver gave 8.41 dBm, 55.3% and 36.7 mW, and the driver's switched capacitance rose from 3.10 to 3.33 pF. The mode-change runts rose from 4 and 7 to 7 and 12 at ss_cold and ss_hot, and the staircase fell twice at ss_hot instead of once.
+
+Part of the lost efficiency is a VDD2 overlap. run now also drives the request's 7.5 um nfet and rises later, so GN turns off about 30 ps after the VDD2 pull-up turns on at tt, against 12 ps before (gate crossings at 0.5 V and VDRV - 0.5 V, scratch edges runs). A refinement narrowed that nfet to 5.5 um, made GN's pfet 4.4 um and its nfet 4.5 um, and brought the overlap back to 11 ps with every edges row met. In scratch pa runs it recovered 1.5 points of drain efficiency at tt and 6 at ff_hot, but the largest INL rose to 3.5, 9.9, 10.8 and 4.4 LSB and AM-PM to 31.3 degrees, so we kept the version above. A weaker GN pull-up delays the VDD plate's ground phase as much as it shortens the overlap.
+
+### Staircase falls where B0 and B1 leave VDD2
+With the skewed VDD path the staircase still fell twice at ss_cold and ss_hot, now from code 66 to 67 and from 70 to 71 (sign-off run of the first skewed predriver). There B0 and B1 on VDD2 hand over to a unary unit on VDD2, so a unary unit's VDD2 swing adds less per Cu than B0's and B1's. B0 and B1 drive a quarter and a half of a unary unit's gate load, so their edges are faster. We loaded their gate nets with dummy switch gates up to a unary unit's four cells (scratch copies of the staircase deck at both corners). The step from 66 to 67 shrank from -7.1 to -2.9 mV at ss_cold and from -5.7 to -0.8 mV at ss_hot, and the fall from 70 to 71 went at ss_hot only, so ss_hot fell once and ss_cold still twice. What is left is not gate load, and the dummies cost five cells of gate charge on VDRV, so they were not kept.
 
 ### Plate centre with a pulse cut by the run's end
 With the plate centred 20 ps after a clock edge, the pa bench's window held one whole plate pulse for two clock edges, because the last pulse had no fall before the run ended, and the bench stopped. A window now accepts one pulse fewer than it has clock edges, and still fails on two pulses in one period or none.
@@ -99,7 +126,7 @@ With the plate centred 20 ps after a clock edge, the pa bench's window held one 
 A second analysis stops Icarus with "This VVP simulation has already run and can not be reused", and ngspice exits with status 0. The pa bench, which now runs every analysis of a corner in one process through libngspice, drives EN and HI from level sources through the decoder's own output buffers, and the staircase and chip benches exercise the decoder.
 
 ### The ngspice library reads no .spiceinit
-Through libngspice no .spiceinit is read, so the pa runs used SPARSE. The bench sets its options by command and the deck sets KLU, which saves about 30% a cycle (pa bench, tt). The staircase deck at tt took 2,325 CPU seconds of analysis with SPARSE and 1,117 with KLU, with the same step amplitudes to 1 uV (sign-off run and a scratch copy of its deck), so the staircase and chip decks now set KLU too. The modechange deck at ss_cold went from 420 to 262 CPU seconds with the same runts and charge, and sets KLU as well.
+Through libngspice no .spiceinit is read, so the pa runs used SPARSE. The bench sets its options by command and the deck sets KLU, which saves about 30% a cycle (pa bench, tt). The staircase deck at tt took 2,325 CPU seconds of analysis with SPARSE and 1,117 with KLU, with the same step amplitudes to 1 uV (sign-off run and a scratch copy of its deck), so the staircase and chip decks now set KLU too. The modechange deck at ss_cold went from 420 to 262 CPU seconds with the same runts and charge, and sets KLU as well. The edges and drvenergy decks followed once the skewed predriver brought the whole run to 204 benches' CPU-minutes. At tt the edges deck took 74 instead of 112 CPU seconds with the offset 0.08 ps and the duties 0.07 points from the SPARSE run, and drvenergy 149 instead of 264 seconds with the same 3.33 pF to 0.05% (scratch copies of the sign-off decks).
 
 ### Set-up is 10 CPU seconds, not 100
 `rusage all` on a whole-macro deck at tt shows 7.4 s of subcircuit expansion and 3.8 s of parsing. The pa bench's saving from one process a run came mostly from KLU and from the adaptive ladder, not from the set-up.
