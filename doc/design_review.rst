@@ -34,8 +34,9 @@ First round
        ss_cold the VDD2 pull-ups give 9.6 ohm against 5, the ground switches
        6.1 ohm against 5, the VDD pull-ups 18.6 ohm against 8, and the plates
        up to 1.05 pF against 0.6 pF (onres bench, extracted core). Drain
-       efficiency at full code is 55.3% at tt and at least 48.3% at every
-       corner (pa bench, extracted core).
+       efficiency at full code is 50.2% at tt and at least 44.8% at every
+       corner (pa bench, extracted core). Switches at these resistances, and
+       halfway there, took total power over 40 mW (scratch pa runs).
    * - 2
      - The VDD pull-up turns on later than the VDD2 pull-up from a shared gate
        edge, worth 12 to 15 degrees of AM-PM.
@@ -43,11 +44,13 @@ First round
      - The VDD path's gate edge is launched early so that plate edges line up
        within 5 ps.
      - edges (plate-edge centres of a VDD and a VDD2 cell), pa.ampm_deg
-     - Open. Plate centres are 8.5 to 12.2 ps apart over the four corners
-       (edges bench), because the VDD path's ground delay comes from a slow
-       edge. Under the real load the plates move with the amplitude (third
-       round, case 2), and AM-PM is open at 38.0 degrees at tt (pa bench,
-       extracted core).
+     - Met on the edges bench: with the VDD path skewed, plate centres are
+       0.8 to 3.0 ps apart over the four corners and the VDD duty is 45.8 to
+       50.0%. At the crossing of fast devices at 70 C with the supply 5% low
+       the VDD duty is 44.1% (Crossed corners of the block benches), listed as
+       pending. Under the real load the plates still move with the amplitude
+       (third round, case 2), and AM-PM is open at 26.7 degrees at tt (pa
+       bench, extracted core).
    * - 3
      - Both trim rows read pa.trim_loss_db, which a separate trim bench would
        never print.
@@ -81,8 +84,10 @@ First round
        are never on together. A one-cycle mix between units is accepted.
      - modechange (charge from VDD2 into VDD, runt pulses over a swept change
        phase, and pulses of a disabled unit)
-     - Met at tt and ff_hot. At ss_cold four runts and 32.4 fC, at ss_hot
-       seven runts and 14.2 fC (modechange bench), still open.
+     - Met at tt and ff_hot. At ss_cold seven runts and 10.3 fC, at ss_hot
+       twelve runts and no charge (modechange bench), still open. The skewed
+       VDD path cut the charge from 32.4 fC but raised the runts from four
+       and seven.
    * - 7
      - A capacitive detector tap with no DC path either forward-biases the
        detector or detects nothing, so the procedure keeps code 0.
@@ -105,8 +110,8 @@ First round
      - medium
      - Budgets are set in pF per net and the total target is 32 mW.
      - drvenergy (VDRV switched capacitance), pa.ptotal_mw
-     - Total power is 36.7 mW at tt against 40 (pa bench, extracted core).
-       The driver and tree switch 3.10 pF against the 1.8 pF budget
+     - Total power is 39.6 mW at tt against 40 (pa bench, extracted core).
+       The driver and tree switch 3.33 pF against the 1.8 pF budget
        (drvenergy bench), still open.
    * - 10
      - A shunt bank at TOP attenuates by Carray/Ctotal, so power peaks well below
@@ -205,10 +210,11 @@ the pa bench at tt on the extracted core unless another run is named.
        full code.
      - pa prints inl_16_lsb (tt), inl_32_lsb, inl_63_lsb, inl_89_lsb and
        ratio_error_pct; project row review_inl_transistors
-     - Open on the pending list. The largest INL is 3.2 LSB at tt (code 89),
-       14.6 LSB at ss_cold and 9.1 LSB at ss_hot (code 63), and 0.77 LSB at
-       ff_hot, where the row is met. Three predrivers of the second round and
-       two widths of the run nfet are in the failure notes.
+     - Open on the pending list. The largest INL is 2.3 LSB at tt (code 89),
+       5.2 LSB at ss_cold, 6.1 LSB at ss_hot and 1.3 LSB at ff_hot (code 63).
+       The skewed VDD path took the slow corners from 14.6 and 9.1 LSB. Three
+       predrivers of the second round, two widths of the run nfet and three
+       predrivers of the third round are in the failure notes.
    * - 2
      - Dead time and slow gates make the plate edges follow the amplitude:
        GN rises in 120 ps, plates float about 50 ps and move with the tank
@@ -220,8 +226,9 @@ the pa bench at tt on the extracted core unless another run is named.
      - pa prints plate_shift_ps and each plate centre; ampm; project row
        review_plate_shift
      - Open. The second predriver round closed it with ideal loads but lost
-       VDD-mode efficiency. The first predriver is back, at 38.0 degrees and a
-       plate shift of 56.9 ps, because the bank's inductive loop carries more
+       VDD-mode efficiency. With the skewed VDD path AM-PM is 26.7 degrees and
+       the plate shift 47.0 ps (38.0 and 56.9 before), because the plates
+       still float for 40 to 90 ps and the bank's inductive loop carries more
        current at the switching instants.
    * - 3
      - A pfet VDD2 pull-up and a low-threshold nfet VDD pull-up do not track
@@ -239,19 +246,19 @@ the pa bench at tt on the extracted core unless another run is named.
      - high
      - The VDD pull-up and the ground switch match within 0.4 ohm.
      - pa prints inl_32_lsb at every corner
-     - 0.36 LSB at code 32 at tt and 0.35 at ff_hot, but 4.2 at ss_cold and
-       2.0 at ss_hot, open with case 1. The ground switch gives 6.1 ohm and
+     - 1.39 LSB at code 32 at tt, 1.17 at ss_cold, 1.33 at ss_hot and 0.45
+       at ff_hot, open with case 1. The ground switch gives 6.1 ohm and
        the VDD pull-up 18.6 ohm at ss_cold (onres bench).
    * - 5
      - The bank at TOP trims nothing, so both trim rows pass with zero loss.
      - high
      - The bank hangs on the L-match's shunt node through its own pin TUNE.
      - review_bank_peak at every corner; pa prints all eight trim codes
-     - Met at tt (best code 2) and ff_hot (best code 4). At ss_cold and ss_hot
+     - Met at tt (best code 2) and ff_hot (best code 3). At ss_cold and ss_hot
        the best code is 0, open on the pending list. Two loop retunings moved
        ss_cold to code 1 but left ss_hot at 0 (scratch pa runs). Trim loss is
-       at most 0.226 dB at every corner and with three mismatch samples at
-       tt.
+       at most 0.056 dB at every corner and 0.020 dB with three mismatch
+       samples at tt.
    * - 6
      - The run time does not close: about twelve ngspice processes a pa run
        and over 300 CPU-minutes in all.
@@ -259,14 +266,15 @@ the pa bench at tt on the extracted core unless another run is named.
      - One ngspice process a pa run, seeded runs without back-off codes.
      - cpu_seconds and setup_cpu_seconds of every pa run; the README's
        table of CI time
-     - The pa bench runs in one process through libngspice, 1,028 CPU
-       seconds at tt for 136.5 cycles. The whole run's time and each bench's
+     - The pa bench runs in one process through libngspice, 968 CPU
+       seconds at tt for 138.5 cycles. The whole run's time and each bench's
        share are in the README.
    * - 7
      - Full-code power has 0.28 dB of margin at ss_hot on the schematic.
      - medium
      - At least 6.5 dBm at the worst corner on the schematic.
      - pa.pout_dbm on the extracted core at every corner
-     - Met on the extracted core with 6.12 dBm at ss_hot, 6.38 at ss_cold,
-       8.41 at tt and 9.55 at ff_hot, which still leaves 1.1 dB over 5 dBm but
-       misses the 6.5 dBm aim by 0.4 dB.
+     - Met on the extracted core with 5.59 dBm at ss_hot, 6.00 at ss_cold,
+       8.35 at tt and 9.54 at ff_hot, which leaves 0.6 dB over 5 dBm and
+       misses the 6.5 dBm aim by 0.9 dB. The skewed VDD path cost 0.5 dB at
+       ss_hot.

@@ -18,27 +18,27 @@ The series inductor (6.1 nH) and the L-match's shunt capacitor Cm on the 50 ohm 
 
 ## Results
 
-The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with three mismatch samples where the row asks). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from the sign-off run `signoff run signoff/lynsa.toml` of continuous integration: `.ci/run` on a clean clone of commit 10c0cbb with an empty HOME on 2026-12-20, which ended in SIGNOFF OPEN because every row that fails is on signoff/pending.
+The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with three mismatch samples where the row asks). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from the sign-off run `signoff run signoff/lynsa.toml` of continuous integration: `.ci/run` on a clean clone of commit adee83a with an empty HOME on 2026-12-20, which ended in SIGNOFF OPEN because every row that fails is on signoff/pending.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
-| Full-code output power (pout_full) | at least 5 dBm | 6.12 dBm | ss_hot | schematic, extracted core | met |
-| Full-code drain efficiency (de_full) | at least 22% | 48.3% | ff_hot | schematic, extracted core | met |
-| Efficiency ratio at 3 dB back-off (de_ratio_3db) | at least 0.7 | 0.845 | ss_cold | schematic, extracted core | met |
-| Efficiency ratio at 6 dB back-off (de_ratio_6db) | at least 0.7 | 0.956 | ss_cold | schematic, extracted core | met |
-| AM-PM from 1/8 scale to full scale (ampm) | at most 10 deg | 38.0 deg | tt | schematic, extracted core | missed |
-| Trim loss (trim_loss) | at most 1 dB | 0.226 dB | tt | schematic, extracted core | met |
-| Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.222 dB | tt | schematic, extracted core | met |
-| Total power at full code (power_total) | at most 40 mW | 36.7 mW | tt | schematic, extracted core | met |
-| Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 2 | ss_cold | schematic, extracted core | missed at ss_cold (2) and ss_hot (1) |
+| Full-code output power (pout_full) | at least 5 dBm | 5.59 dBm | ss_hot | schematic, extracted core | met |
+| Full-code drain efficiency (de_full) | at least 22% | 44.8% | ff_hot | schematic, extracted core | met |
+| Efficiency ratio at 3 dB back-off (de_ratio_3db) | at least 0.7 | 0.845 | ss_hot | schematic, extracted core | met |
+| Efficiency ratio at 6 dB back-off (de_ratio_6db) | at least 0.7 | 1.055 | ss_hot | schematic, extracted core | met |
+| AM-PM from 1/8 scale to full scale (ampm) | at most 10 deg | 26.7 deg | tt | schematic, extracted core | missed |
+| Trim loss (trim_loss) | at most 1 dB | 0.056 dB | ff_hot | schematic, extracted core | met |
+| Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.020 dB | tt | schematic, extracted core | met |
+| Total power at full code (power_total) | at most 40 mW | 39.6 mW | tt | schematic, extracted core | met |
+| Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 2 | ss_cold, ss_hot | schematic, extracted core | missed at ss_cold (2) and ss_hot (2) |
 | Envelope order errors (chip_function) | 0 | 0 | tt | schematic, extracted core | met |
 | Decoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | logic simulation | met |
 | Model INL, model falls, model agreement | | | | | model not built |
 | Decoder flow violations and slack | | | | | flow not built |
-| Stretch: full-code power 10 dBm | at least 10 dBm | 6.12 dBm | ss_hot | schematic, extracted core | missed |
-| Stretch: efficiency ratios 0.85 | at least 0.85 | 0.845 and 0.956 | ss_cold | schematic, extracted core | 3 dB ratio missed |
+| Stretch: full-code power 10 dBm | at least 10 dBm | 5.59 dBm | ss_hot | schematic, extracted core | missed |
+| Stretch: efficiency ratios 0.85 | at least 0.85 | 0.845 and 1.055 | ss_hot | schematic, extracted core | 3 dB ratio missed |
 
-At tt the full code gives 8.41 dBm at 55.3% drain efficiency, and 9.55 dBm at 48.3% at ff_hot. The array is not yet linear at the slow corners. Its largest amplitude INL against the line through full code is 3.2 LSB at tt, 14.6 LSB at ss_cold, 9.1 LSB at ss_hot and 0.77 LSB at ff_hot (pa bench, codes 16 to 89), because on VDD the ground switch's gate waits for a slow edge that grows at the slow corners (doc/failures.md, ground switch gate a runt at ss_cold). The project's own rows for the design review's findings and the block benches are met except those on the pending list.
+At tt the full code gives 8.35 dBm at 50.2% drain efficiency, and 9.54 dBm at 44.8% at ff_hot. The array is not yet linear. Its largest amplitude INL against the line through full code is 2.3 LSB at tt, 5.2 LSB at ss_cold, 6.1 LSB at ss_hot and 1.3 LSB at ff_hot (pa bench, codes 16 to 89), and a VDD2 cell delivers 9 to 12% less than twice a VDD cell at the slow corners. The predriver's VDD path is skewed so that the VDD plate's edges meet the VDD2 plate's within 3 ps at every corner (edges bench), which took the slow corners' INL from 15 and 9 LSB and AM-PM at tt from 38 degrees, at five points of drain efficiency (doc/failures.md, skewed VDD path). The project's own rows for the design review's findings and the block benches are met except those on the pending list.
 
 Open rows and their reasons are listed in signoff/pending.
 
@@ -90,20 +90,20 @@ Items not met yet, and parts not built yet, are listed in signoff/pending with t
 
 ## Simulation cost
 
-The pa bench loads the whole macro once a run into the ngspice library and changes the trim code, the envelope code and the tester's ladder between analyses. A run spends 12 to 15 CPU seconds on set-up, then 7.0 to 7.6 CPU seconds a carrier cycle with KLU, and holds 1.8 GB. The nominal run at each corner takes the eight trim runs and the code runs (122 to 137 carrier cycles), and the three seeded runs at tt, which judge only the trim loss, take the trim runs alone (85 to 95 cycles). The staircase, chip and modechange decks also use KLU, which halved the staircase's time at tt (1,117 against 2,325 CPU seconds, same step amplitudes).
+The pa bench loads the whole macro once a run into the ngspice library and changes the trim code, the envelope code and the tester's ladder between analyses. A run spends about 15 CPU seconds on set-up, then about 7.5 CPU seconds a carrier cycle with KLU, and holds 1.8 GB. The nominal run at each corner takes the eight trim runs and the code runs (122 to 137 carrier cycles), and the three seeded runs at tt, which judge only the trim loss, take the trim runs alone (85 to 95 cycles). Every deck of the whole macro and the edges and drvenergy decks use KLU, which halved the staircase's time at tt (1,117 against 2,325 CPU seconds, same step amplitudes).
 
-That `.ci/run` took 31.5 minutes of wall time and 221 CPU-minutes on 8 cores (GNU time over the whole script, user and system time). The sign-off of lynsa spent 1,726 s on its benches and 111 s on the planted faults, and the core's own sign-off about a minute. The benches' analyses add up to 202 CPU-minutes, about 1% over the 200 CPU-minutes that we aim at. On a 2-core machine the same run would need about 110 minutes, close to the CI limit of 120.
+That `.ci/run` took 34.5 minutes of wall time and 204 CPU-minutes on 8 cores (GNU time over the whole script, user and system time). It shared the machine with `make crossed` (two ngspice processes) for most of its run, so the wall time and the benches' times below are higher than on an idle machine. The sign-off of lynsa spent 1,928 s on its benches and 78 s on the planted faults, and the core's own sign-off about a minute. The benches' analyses add up to 209 CPU-minutes, 4% over the 200 CPU-minutes that we aim at. A local `signoff run` of the same circuit on an otherwise idle machine, before the edges and drvenergy decks moved to KLU, counted 204 CPU-minutes, and KLU saves about 4 of them (scratch copies of the two decks at tt). On a 2-core machine the run would need about 110 minutes, close to the CI limit of 120.
 
 | Bench | Runs | CPU minutes | Share |
 |---|---|---|---|
-| pa | 7 | 96.8 | 47.9% |
-| staircase | 4 | 60.6 | 30.0% |
-| modechange | 4 | 17.1 | 8.5% |
-| chip | 1 | 12.2 | 6.1% |
-| edges | 4 | 7.2 | 3.5% |
-| drvenergy | 1 | 4.8 | 2.4% |
-| pkdet | 4 | 2.3 | 1.2% |
-| cmp | 4 | 0.6 | 0.3% |
-| tune | 4 | 0.3 | 0.2% |
+| pa | 7 | 95.1 | 45.5% |
+| staircase | 4 | 68.2 | 32.7% |
+| modechange | 4 | 19.0 | 9.1% |
+| chip | 1 | 13.4 | 6.4% |
+| edges | 4 | 6.7 | 3.2% |
+| drvenergy | 1 | 2.8 | 1.4% |
+| pkdet | 4 | 2.6 | 1.3% |
+| cmp | 4 | 0.7 | 0.3% |
+| tune | 4 | 0.3 | 0.1% |
 
 The CPU minutes are the analysis times in each ngspice log and the pa bench's own cpu_seconds, from the build folder of that run. The onres, powerup and decoder benches print no CPU time and are not counted.

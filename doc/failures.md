@@ -11,7 +11,7 @@ The plan's nfet_01v8 VDD pull-up, with its body at VSS, showed 41 kohm um on the
 With 14.4 um VDD2 pull-ups, 6 um ground switches and 16 um VDD pull-ups per cell (5, 2.5 and 8 ohm for the array at ss_cold), full code gave 7.9 dBm at 25% drain efficiency at tt with ideal gate drive (scratch). The plate's junctions and the pull-up's gate charge, drawn through VDD2, cost more than the switch resistance saved. A width sweep put the peak of efficiency at 7.2, 3 and 8 um (30%), which we took. The array now misses the plan's 5 ohm for the VDD2 pull-ups and the 0.6 pF plate budget, and both stay on the pending list.
 
 ### Switches at the architecture's resistance with the real predriver
-Two more attempts on the switch and plate rows kept the drawn core's wiring and scaled its switches in the extraction, with the last predriver stages of each gate net scaled alike (scratch pa runs). Both miss the specification's 40 mW before any resistance row is met. At the architecture's targets (VDD2 pull-up 11.5 um, ground switch 2.5 um, VDD pull-up 14 um) tt gave 7.56 dBm at 46.3% drain efficiency, 40.3 mW in all (28.0 mW on VDRV), 10.8 LSB of INL and 32.4 degrees, and at ss_cold the output fell below the tester's ladder, because the stages ahead of the last ones were not scaled. Halfway there (8.4, 2.24 and 9.6 um) tt gave 8.71 dBm at 50.0%, 41.4 mW and 6.8 LSB, and ss_cold 2.51 dBm at 35.6% and 16.5 LSB. The present sizes give 8.41 dBm at 55.3% and 36.7 mW (sign-off run), so the switches stay as they are and the four rows stay open.
+Two more attempts on the switch and plate rows kept the drawn core's wiring and scaled its switches in the extraction, with the last predriver stages of each gate net scaled alike (scratch pa runs with the predriver before the skewed VDD path). Both miss the specification's 40 mW before any resistance row is met. At the architecture's targets (VDD2 pull-up 11.5 um, ground switch 2.5 um, VDD pull-up 14 um) tt gave 7.56 dBm at 46.3% drain efficiency, 40.3 mW in all (28.0 mW on VDRV), 10.8 LSB of INL and 32.4 degrees, and at ss_cold the output fell below the tester's ladder, because the stages ahead of the last ones were not scaled. Halfway there (8.4, 2.24 and 9.6 um) tt gave 8.71 dBm at 50.0%, 41.4 mW and 6.8 LSB, and ss_cold 2.51 dBm at 35.6% and 16.5 LSB. The present sizes gave 8.41 dBm at 55.3% and 36.7 mW with that predriver (CI sign-off run of commit 10c0cbb), so the switches stay as they are and the four rows stay open.
 
 ### Tuning bank could not reach the power peak
 With the bank at TOP, seven 71 fF slices and ls 5.0 nH, every trim code lowered the output at every corner, so the best code was 0 and both trim rows passed only because the bank trimmed nothing (pa bench at tt, ss_cold and ff_hot). A shunt capacitance at TOP divides the array's own voltage, and with about 33 ohm of loop resistance the power peak needs less capacitance at TOP than the array alone. The bank now hangs on the L-match's shunt node OUT through its own pin TUNE, where it does not divide the array's voltage.
@@ -60,7 +60,7 @@ With the leaner predriver the chip bench at tt gave 12 order errors, and every c
 With the leaner predriver and its wider masters the modechange bench shows three runts and 16.5 fC from VDD2 into VDD at ss_cold, and two runts at ss_hot. The flip-flops' clock inverter lags CK by about 97 ps at ss_cold, so the slaves have only about 90 ps to write, and the first VDD2 pulse after EN rises is short. At the change that raises EN and lowers HI together, HI is taken a cycle late. This stays open.
 
 ### Mode changes with the skewed VDD path
-The skewed VDD path raised the runts from 4 and 7 to 7 and 12 at ss_cold and ss_hot (sign-off run). Scratch copies of the modechange deck with other variants gave 6 and 6 runts with the flip-flops' clock inverter left at 2 um, where the edge offset grew to 8.3 ps, and 8 and 17 runts with a separate 3.5/1.5 um inverter for mid_clock. Every gate added on CK slows the clock tree's output at the slow corners, and the slaves' window to write shrinks with it, which points at the tree's last stage. A stronger tree was not tried, because total power at tt is 39.6 mW against the specification's 40 mW.
+The skewed VDD path raised the runts from 4 and 7 to 7 and 12 at ss_cold and ss_hot (CI sign-off run of commit adee83a). Scratch copies of the modechange deck with other variants gave 6 and 6 runts with the flip-flops' clock inverter left at 2 um, where the edge offset grew to 8.3 ps, and 8 and 17 runts with a separate 3.5/1.5 um inverter for mid_clock. Every gate added on CK slows the clock tree's output at the slow corners, and the slaves' window to write shrinks with it, which points at the tree's last stage. A stronger tree was not tried, because total power at tt is 39.6 mW against the specification's 40 mW.
 
 ### Edges bench paired different pulses
 At ss_cold the path from the clock to the plates approaches a carrier period, so the edges bench took the VDD plate's pulse from one cycle and the VDD2 plate's from the next, and its measure found no crossing (full sign-off run). The bench now takes the VDD plate's pulse that starts within half a period of the VDD2 plate's pulse, and prints figures at every corner (edges bench).
@@ -110,12 +110,12 @@ The VDD pull-up's gate has the other parity of stages from CK than GN and GP, so
 ### Skewed VDD path
 What the third round missed was speed in GV's own path. Timing one VDD unit at tt (scratch edges deck) showed GV rising 267 ps after CK's rise and falling 155 ps after its fall, while GN rose 194 ps after the fall, so the VDD plate's centre sat late and only run's slow edge held GN back long enough. We skewed the path instead of adding a stage. On the turn-off edge clock_bar's pfet (2 to 3.5 um), mid_clock's nfet (2 to 3.5 um), the request's pfet (6 to 9 um) and GV's nfet (4 to 6 um) are wider, and on the turn-on edge the request's three-high stack (3 to 7.5 um) and GV's pfet (10 to 20 um). GV then turns off early enough that run's nfet can be stronger (0.57 to 0.72 um) and GN reaches 1.36 V at ss_cold instead of peaking at 1.06 V. At 0.62 um GN is a runt at ss_cold again, so the width keeps that margin.
 
-In the sign-off run of this predriver (extracted core) the edges bench gives offsets of 3.1, 0.9, 1.0 and 2.1 ps and VDD duties of 46.9, 50.0, 47.6 and 45.8% at tt, ss_cold, ss_hot and ff_hot, so review_edge_offset and review_duty_vdd are met. The largest INL fell from 14.6 to 5.2 LSB at ss_cold, from 9.1 to 6.1 at ss_hot and from 3.2 to 2.3 at tt, but rose from 0.8 to 1.3 LSB at ff_hot. AM-PM at tt fell from 38.0 to 26.7 degrees, the plate shift from 56.9 to 47.0 ps, and the charge from VDD2 into VDD at a mode change from 32.4 to 10.3 fC at ss_cold. The cost is drain efficiency and power. Full code gives 8.35 dBm at 50.2% and 39.6 mW in all at tt, where the previous predriver gave 8.41 dBm, 55.3% and 36.7 mW, and the driver's switched capacitance rose from 3.10 to 3.33 pF. The mode-change runts rose from 4 and 7 to 7 and 12 at ss_cold and ss_hot, and the staircase fell twice at ss_hot instead of once.
+In the CI sign-off run of commit adee83a (extracted core) the edges bench gives offsets of 3.0, 0.9, 0.8 and 2.0 ps and VDD duties of 46.9, 50.0, 47.7 and 45.8% at tt, ss_cold, ss_hot and ff_hot, so review_edge_offset and review_duty_vdd are met. At the crossing of fast devices at 70 C with the supply 5% low the VDD duty is 44.1% (crossed corners). The largest INL fell from 14.6 to 5.2 LSB at ss_cold, from 9.1 to 6.1 at ss_hot and from 3.2 to 2.3 at tt, but rose from 0.8 to 1.3 LSB at ff_hot. AM-PM at tt fell from 38.0 to 26.7 degrees, the plate shift from 56.9 to 47.0 ps, and the charge from VDD2 into VDD at a mode change from 32.4 to 10.3 fC at ss_cold. The cost is drain efficiency and power. Full code gives 8.35 dBm at 50.2% and 39.6 mW in all at tt, where the previous predriver gave 8.41 dBm, 55.3% and 36.7 mW, and the driver's switched capacitance rose from 3.10 to 3.33 pF. The mode-change runts rose from 4 and 7 to 7 and 12 at ss_cold and ss_hot, and the staircase fell twice at ss_hot instead of once.
 
 Part of the lost efficiency is a VDD2 overlap. run now also drives the request's 7.5 um nfet and rises later, so GN turns off about 30 ps after the VDD2 pull-up turns on at tt, against 12 ps before (gate crossings at 0.5 V and VDRV - 0.5 V, scratch edges runs). A refinement narrowed that nfet to 5.5 um, made GN's pfet 4.4 um and its nfet 4.5 um, and brought the overlap back to 11 ps with every edges row met. In scratch pa runs it recovered 1.5 points of drain efficiency at tt and 6 at ff_hot, but the largest INL rose to 3.5, 9.9, 10.8 and 4.4 LSB and AM-PM to 31.3 degrees, so we kept the version above. A weaker GN pull-up delays the VDD plate's ground phase as much as it shortens the overlap.
 
 ### Staircase falls where B0 and B1 leave VDD2
-With the skewed VDD path the staircase still fell twice at ss_cold and ss_hot, now from code 66 to 67 and from 70 to 71 (sign-off run of the first skewed predriver). There B0 and B1 on VDD2 hand over to a unary unit on VDD2, so a unary unit's VDD2 swing adds less per Cu than B0's and B1's. B0 and B1 drive a quarter and a half of a unary unit's gate load, so their edges are faster. We loaded their gate nets with dummy switch gates up to a unary unit's four cells (scratch copies of the staircase deck at both corners). The step from 66 to 67 shrank from -7.1 to -2.9 mV at ss_cold and from -5.7 to -0.8 mV at ss_hot, and the fall from 70 to 71 went at ss_hot only, so ss_hot fell once and ss_cold still twice. What is left is not gate load, and the dummies cost five cells of gate charge on VDRV, so they were not kept.
+With the skewed VDD path the staircase still falls twice at ss_cold and ss_hot, now from code 66 to 67 and from 70 to 71 (CI sign-off run of commit adee83a). There B0 and B1 on VDD2 hand over to a unary unit on VDD2, so a unary unit's VDD2 swing adds less per Cu than B0's and B1's. B0 and B1 drive a quarter and a half of a unary unit's gate load, so their edges are faster. We loaded their gate nets with dummy switch gates up to a unary unit's four cells (scratch copies of the staircase deck at both corners). The step from 66 to 67 shrank from -7.1 to -2.9 mV at ss_cold and from -5.7 to -0.8 mV at ss_hot, and the fall from 70 to 71 went at ss_hot only, so ss_hot fell once and ss_cold still twice. What is left is not gate load, and the dummies cost five cells of gate charge on VDRV, so they were not kept.
 
 ### Plate centre with a pulse cut by the run's end
 With the plate centred 20 ps after a clock edge, the pa bench's window held one whole plate pulse for two clock edges, because the last pulse had no fall before the run ended, and the bench stopped. A window now accepts one pulse fewer than it has clock edges, and still fails on two pulses in one period or none.
