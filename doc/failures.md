@@ -60,7 +60,7 @@ With the leaner predriver the chip bench at tt gave 12 order errors, and every c
 With the leaner predriver and its wider masters the modechange bench shows three runts and 16.5 fC from VDD2 into VDD at ss_cold, and two runts at ss_hot. The flip-flops' clock inverter lags CK by about 97 ps at ss_cold, so the slaves have only about 90 ps to write, and the first VDD2 pulse after EN rises is short. At the change that raises EN and lowers HI together, HI is taken a cycle late. This stays open.
 
 ### Mode changes with the skewed VDD path
-The skewed VDD path raised the runts from 4 and 7 to 7 and 12 at ss_cold and ss_hot (CI sign-off run of commit adee83a). Scratch copies of the modechange deck with other variants gave 6 and 6 runts with the flip-flops' clock inverter left at 2 um, where the edge offset grew to 8.3 ps, and 8 and 17 runts with a separate 3.5/1.5 um inverter for mid_clock. Every gate added on CK slows the clock tree's output at the slow corners, and the slaves' window to write shrinks with it, which points at the tree's last stage. A stronger tree was not tried, because total power at tt is 39.6 mW against the specification's 40 mW.
+The skewed VDD path raised the runts from 4 and 7 to 7 and 12 at ss_cold and ss_hot (CI sign-off run of commit adee83a). Scratch copies of the modechange deck with three variants gave 6 and 6 runts and 19.7 fC at ss_cold with the flip-flops' clock inverter left at 2 um, where the edge offset grew to 8.3 ps, 8 and 17 runts and 26.3 fC with a separate 3.5/1.5 um inverter for mid_clock, and 7 and 13 runts and 25.5 fC with the refinement described under the skewed VDD path. The kept version gives 10.3 fC at ss_cold and none at ss_hot. Every gate added on CK slows the clock tree's output at the slow corners, and the slaves' window to write shrinks with it, which points at the tree's last stage. A stronger tree was not tried, because total power at tt is 39.6 mW against the specification's 40 mW.
 
 ### Edges bench paired different pulses
 At ss_cold the path from the clock to the plates approaches a carrier period, so the edges bench took the VDD plate's pulse from one cycle and the VDD2 plate's from the next, and its measure found no crossing (full sign-off run). The bench now takes the VDD plate's pulse that starts within half a period of the VDD2 plate's pulse, and prints figures at every corner (edges bench).
