@@ -266,9 +266,10 @@ the pa bench at tt on the extracted core unless another run is named.
      - One ngspice process a pa run, seeded runs without back-off codes.
      - cpu_seconds and setup_cpu_seconds of every pa run; the README's
        table of CI time
-     - The pa bench runs in one process through libngspice, 968 CPU
-       seconds at tt for 138.5 cycles. The whole run's time and each bench's
-       share are in the README.
+     - Met. The pa bench runs in one process through libngspice, 885 CPU
+       seconds at tt for 138.5 cycles. The sign-off of lynsa took 190
+       CPU-minutes and 26.7 minutes on an idle machine. The whole run's time
+       and each bench's share are in the README.
    * - 7
      - Full-code power has 0.28 dB of margin at ss_hot on the schematic.
      - medium

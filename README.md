@@ -90,20 +90,20 @@ Items not met yet, and parts not built yet, are listed in signoff/pending with t
 
 ## Simulation cost
 
-The pa bench loads the whole macro once a run into the ngspice library and changes the trim code, the envelope code and the tester's ladder between analyses. A run spends about 15 CPU seconds on set-up, then about 7.5 CPU seconds a carrier cycle with KLU, and holds 1.8 GB. The nominal run at each corner takes the eight trim runs and the code runs (122 to 137 carrier cycles), and the three seeded runs at tt, which judge only the trim loss, take the trim runs alone (85 to 95 cycles). Every deck of the whole macro and the edges and drvenergy decks use KLU, which halved the staircase's time at tt (1,117 against 2,325 CPU seconds, same step amplitudes).
+The pa bench loads the whole macro once a run into the ngspice library and changes the trim code, the envelope code and the tester's ladder between analyses. A run spends about 15 CPU seconds on set-up, then 6.3 to 7.0 CPU seconds a carrier cycle with KLU on an idle machine, and holds 1.8 GB. The nominal run at each corner takes the eight trim runs and the code runs (122 to 137 carrier cycles), and the three seeded runs at tt, which judge only the trim loss, take the trim runs alone (85 to 95 cycles). Every deck of the whole macro and the edges and drvenergy decks use KLU, which halved the staircase's time at tt (1,117 against 2,325 CPU seconds, same step amplitudes).
 
-That `.ci/run` took 34.5 minutes of wall time and 204 CPU-minutes on 8 cores (GNU time over the whole script, user and system time). It shared the machine with `make crossed` (two ngspice processes) for most of its run, so the wall time and the benches' times below are higher than on an idle machine. The sign-off of lynsa spent 1,928 s on its benches and 78 s on the planted faults, and the core's own sign-off about a minute. The benches' analyses add up to 209 CPU-minutes, 4% over the 200 CPU-minutes that we aim at. A local `signoff run` of the same circuit on an otherwise idle machine, before the edges and drvenergy decks moved to KLU, counted 204 CPU-minutes, and KLU saves about 4 of them (scratch copies of the two decks at tt). On a 2-core machine the run would need about 110 minutes, close to the CI limit of 120.
+That `.ci/run` took 34.5 minutes of wall time and 204 CPU-minutes on 8 cores (GNU time over the whole script, user and system time). It shared the machine with `make crossed` (two ngspice processes) for most of its run, so its times are inflated. We therefore ran `signoff run signoff/lynsa.toml` again in the same clone of adee83a with the machine otherwise idle. That run took 26.7 minutes of wall time and 190 CPU-minutes (GNU time), of which the benches took 1,515 s and the planted faults 84 s, and its benches' analyses add up to 177 CPU-minutes, within the 200 CPU-minutes that we aim at. On a 2-core machine the whole of `.ci/run` would need about 100 minutes, within the CI limit of 120.
 
 | Bench | Runs | CPU minutes | Share |
 |---|---|---|---|
-| pa | 7 | 95.1 | 45.5% |
-| staircase | 4 | 68.2 | 32.7% |
-| modechange | 4 | 19.0 | 9.1% |
-| chip | 1 | 13.4 | 6.4% |
-| edges | 4 | 6.7 | 3.2% |
-| drvenergy | 1 | 2.8 | 1.4% |
-| pkdet | 4 | 2.6 | 1.3% |
-| cmp | 4 | 0.7 | 0.3% |
-| tune | 4 | 0.3 | 0.1% |
+| pa | 7 | 89.3 | 50.5% |
+| staircase | 4 | 52.6 | 29.7% |
+| modechange | 4 | 15.5 | 8.7% |
+| chip | 1 | 9.6 | 5.4% |
+| edges | 4 | 5.2 | 2.9% |
+| drvenergy | 1 | 2.4 | 1.4% |
+| pkdet | 4 | 1.6 | 0.9% |
+| cmp | 4 | 0.4 | 0.2% |
+| tune | 4 | 0.3 | 0.2% |
 
-The CPU minutes are the analysis times in each ngspice log and the pa bench's own cpu_seconds, from the build folder of that run. The onres, powerup and decoder benches print no CPU time and are not counted.
+The CPU minutes are the analysis times in each ngspice log and the pa bench's own cpu_seconds, from the build folder of the idle run. The onres, powerup and decoder benches print no CPU time and are not counted.
