@@ -302,7 +302,7 @@ T {1.2 um} 520 725 0 0 0.15 0.15 {}
 T {Ground. The narrow nfets delay run's fall, so GN turns on after GP has risen past the VDD2} 0 720 0 0 0.25 0.25 {}
 T {pull-up's threshold, then fast through its wide pfet. In VDD mode the second nfet is off, and GN turns on} 0 740 0 0 0.25 0.25 {}
 T {later by about as much as a VDD2 plate's larger swing delays its own fall. GN turns off fast through its nfet.} 0 760 0 0 0.25 0.25 {}
-T {run_n 0.72 um sets when GN turns on in VDD mode. Below about 0.65 um GN is a runt at ss_cold.} 0 780 0 0 0.25 0.25 {}
+T {run_n 0.72 um sets when GN turns on in VDD mode. At 0.62 um GN is a runt at ss_cold.} 0 780 0 0 0.25 0.25 {}
 T {high_held drives the 10 um pfet of mid_clock, so HH is 1.5/0.8 um.} 0 800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 860 0 0 {name=MHHP L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 830 0 0 {name=l185 sig_type=std_logic lab=VDRV}
