@@ -38,8 +38,8 @@ picture: doc/lynsa_core.png
 doc/lynsa_core.png: $(LAYOUT) layout/picture.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
 
-# Unit tests of the measurement code, then every configuration, then the open list
-test: unit signoff
+# Lint, unit tests of the measurement code and the model, then every configuration, then the open list
+test: lint unit signoff
 
 unit:
 	python3 -m unittest discover -s tests
@@ -78,3 +78,54 @@ $(DECODER_TB)/staircase.vvp: $(DECODER_RTL) tb/lynsa_player.sv
 $(DECODER_TB)/chip.vvp: $(DECODER_RTL) tb/lynsa_player.sv
 	@mkdir -p $(DECODER_TB)
 	$(DECODER_IVERILOG) -DPLAY_CHIP -s lynsa_player -o $@ $^
+
+# Datasheet tables and plots from a sign-off run's folder
+.PHONY: datasheet ofdm
+DATASHEET_RUN ?= $(BUILD)/signoff/lynsa
+
+datasheet:
+	@mkdir -p $(BUILD)/datasheet
+	python3 tools/datasheet_table.py --run $(DATASHEET_RUN) > $(BUILD)/datasheet/table.new
+	@mv $(BUILD)/datasheet/table.new $(BUILD)/datasheet/table.md && echo "tables of every row in $(BUILD)/datasheet/table.md"
+	python3 tools/datasheet_plots.py --run $(DATASHEET_RUN) --out doc/datasheet
+
+# OFDM-like envelope through the decoder and the model, scored against the pa bench at tt
+OFDM := $(BUILD)/ofdm
+OFDM_PARAMETERS ?= $(DATASHEET_RUN)/spec/model/tt/parameters.txt
+
+ofdm:
+	@test -f $(OFDM_PARAMETERS) || { echo "ofdm: no model parameters $(OFDM_PARAMETERS)" >&2; exit 1; }
+	python3 tools/ofdm.py envelope $(OFDM)
+	$(DECODER_IVERILOG) -s lynsa_ofdm_tb -o $(OFDM)/ofdm.vvp $(DECODER_RTL) model/lynsa_model.sv tb/lynsa_ofdm_tb.sv
+	vvp -n $(OFDM)/ofdm.vvp +codes=$(OFDM)/codes.hex +samples=$$(wc -l < $(OFDM)/codes.hex) \
+	  +played=$(OFDM)/played.txt +model_parameters=$(OFDM_PARAMETERS) > $(OFDM)/vvp.log 2>&1 \
+	  || { tail $(OFDM)/vvp.log; exit 1; }
+	python3 tools/ofdm.py score $(OFDM) --pa $(DATASHEET_RUN)/spec/pa/tt/command.log
+
+# Model sweep bench in Icarus and Verilator
+# Verilator builds without C++ optimisation, because a sweep takes milliseconds and the build is what costs.
+MODEL_SOURCES := $(DECODER_RTL) model/lynsa_model.sv tb/lynsa_model_sweep_tb.sv
+MODEL_BUILD := $(BUILD)/model
+MODEL_VERILATOR := verilator --binary -j 2 -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
+
+.PHONY: model
+model: $(DECODER_TB)/model_sweep.vvp $(MODEL_BUILD)/lynsa_model_sweep
+
+$(DECODER_TB)/model_sweep.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(DECODER_TB)
+	$(DECODER_IVERILOG) -s lynsa_model_sweep_tb -o $@ $^
+
+$(MODEL_BUILD)/lynsa_model_sweep: $(MODEL_SOURCES)
+	@mkdir -p $(MODEL_BUILD)
+	$(MODEL_VERILATOR) --top-module lynsa_model_sweep_tb -Mdir $(MODEL_BUILD) -o lynsa_model_sweep $^ \
+	  > $(MODEL_BUILD)/build.log 2>&1 || { tail -n 20 $(MODEL_BUILD)/build.log; exit 1; }
+
+# Decoder's stock OpenROAD flow into build/flow, outside sign-off
+.PHONY: flow lint
+flow:
+	bash flow/run.sh
+
+# Decoder and model lint, each on its own
+lint:
+	verilator --lint-only -Wall $(DECODER_RTL)
+	verilator --lint-only -Wall model/lynsa_model.sv

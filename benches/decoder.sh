@@ -5,6 +5,7 @@ set -euo pipefail
 work=${SIGNOFF_DIR:-build/decoder}
 liberty=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 rtl=rtl/lynsa_decoder.sv
+model_parameters=model/lynsa_tt.params
 mkdir -p "$work"
 
 # Run a step into its log, and show the log's end if it fails
@@ -30,8 +31,8 @@ figure() {
 }
 
 # Sequence bench
-step "$work/bench_build.log" iverilog -g2012 -Wall -s lynsa_decoder_tb -o "$work/bench.vvp" "$rtl" tb/lynsa_decoder_tb.sv
-step "$work/bench.log" timeout 300 vvp -n "$work/bench.vvp"
+step "$work/bench_build.log" iverilog -g2012 -Wall -s lynsa_decoder_tb -o "$work/bench.vvp" "$rtl" model/lynsa_model.sv tb/lynsa_decoder_tb.sv
+step "$work/bench.log" timeout 300 vvp -n "$work/bench.vvp" "+model_parameters=$model_parameters"
 figure "$work/bench.log" failures
 
 # Reset test

@@ -128,6 +128,17 @@ def inl_lsb(code, amplitude, full_amplitude, full_code=126):
     return full_code * amplitude / full_amplitude - code
 
 
+def endpoint_inl(amplitudes):
+    """INL of every code, in LSB, against the line through the first and the last code."""
+    if len(amplitudes) < 3:
+        raise MeasureError("an endpoint fit needs three codes or more")
+    first, last = amplitudes[0], amplitudes[-1]
+    if not all(numpy.isfinite(amplitudes)) or not last > first:
+        raise MeasureError(f"the last code's amplitude {last} is not above the first's {first}")
+    step = (last - first) / (len(amplitudes) - 1)
+    return [(amplitude - first) / step - code for code, amplitude in enumerate(amplitudes)]
+
+
 def largest_magnitude(values):
     if not values:
         raise MeasureError("no value to take the largest of")

@@ -1,4 +1,5 @@
-// Self-checking bench of the envelope decoder against the class-G sequence.
+// Self-checking bench of the envelope decoder against the class-G sequence,
+// with the array model on its outputs.
 
 `timescale 1ns / 1ps
 
@@ -14,11 +15,14 @@ module lynsa_decoder_tb;
   logic [6:0]  CODE = '0;
   logic [16:0] EN;
   logic [16:0] HI;
+  real         amplitude;
+  real         phase;
 
   int failures = 0;
   int weight [UNITS];
 
   lynsa_decoder dut (.CLKC(CLKC), .RSTN(RSTN), .CODE(CODE), .EN(EN), .HI(HI));
+  lynsa_model model (.EN(EN), .HI(HI), .amplitude(amplitude), .phase(phase));
 
   always #(PERIOD / 2) CLKC = ~CLKC;
 
@@ -91,6 +95,7 @@ module lynsa_decoder_tb;
   initial begin
     int code;
     int seed;
+    real below;
 
     weight[0] = 1;
     weight[1] = 2;
@@ -101,8 +106,15 @@ module lynsa_decoder_tb;
     if (EN !== '0 || HI !== '0) fail("not idle in reset", 0);
     RSTN = 1'b1;
 
-    // Every code, up and down
-    for (code = 0; code < 128; code++) play(code);
+    // Every code, up and down, the model rising with the code
+    for (code = 0; code < 128; code++) begin
+      play(code);
+      // Compare so that NaN from unknown outputs also fails.
+      if (code > 0 && code <= FULL_SCALE && !(amplitude > below))
+        fail($sformatf("model amplitude %.6e V at %.3f deg does not rise over %.6e V of the code below",
+                       amplitude, phase, below), code);
+      below = amplitude;
+    end
     for (code = 127; code >= 0; code--) play(code);
 
     // Random jumps, fixed seed

@@ -119,6 +119,28 @@ class Linearity(unittest.TestCase):
             with self.assertRaises(measure.MeasureError):
                 measure.inl_lsb(code, amplitude, full)
 
+    def test_endpoint_fit_of_a_straight_line_is_zero(self):
+        inl = measure.endpoint_inl([0.1 + 0.01 * code for code in range(127)])
+        self.assertEqual(len(inl), 127)
+        self.assertAlmostEqual(measure.largest_magnitude(inl), 0.0)
+
+    def test_endpoint_fit_scale_and_sign(self):
+        # A bow of 0.02 V at code 63 on a 1.26 V range is 2 LSB above the line.
+        amplitudes = [0.01 * code + (0.02 if code == 63 else 0.0) for code in range(127)]
+        inl = measure.endpoint_inl(amplitudes)
+        self.assertAlmostEqual(inl[63], 2.0)
+        self.assertAlmostEqual(inl[62], 0.0)
+        self.assertAlmostEqual(measure.endpoint_inl([0.0, 0.5, 2.0])[1], -0.5)
+
+    def test_endpoint_fit_uses_the_first_code_as_offset(self):
+        self.assertAlmostEqual(measure.endpoint_inl([0.2, 0.25, 0.4])[1], -0.5)
+        self.assertAlmostEqual(measure.endpoint_inl([0.2, 0.35, 0.4])[1], 0.5)
+
+    def test_endpoint_fit_garbled_inputs_fail(self):
+        for amplitudes in ([0.0, 1.0], [1.0, 0.5, 0.0], [0.0, float("nan"), 1.0], [0.0, 0.5, 0.0]):
+            with self.assertRaises(measure.MeasureError):
+                measure.endpoint_inl(amplitudes)
+
     def test_largest_magnitude_in_both_orders(self):
         self.assertAlmostEqual(measure.largest_magnitude([0.3, -0.8, 0.5]), 0.8)
         self.assertAlmostEqual(measure.largest_magnitude([0.5, -0.8, 0.3]), 0.8)
