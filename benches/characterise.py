@@ -25,8 +25,8 @@ UNIT_BITS = 17
 GROUPS = ((2, 3), (4, 5, 6, 7, 8, 9), (10, 11, 12, 13, 14, 15, 16))
 IDLE_BITS = (0, 1)
 
-# Group states of each segment, for the codes 8, 28, 52, 60, 68, 92 and 120
-SEGMENTS = (("vdd", "idle", "idle"), ("idle", "idle", "vdd"), ("idle", "vdd", "vdd"), ("vdd", "vdd", "vdd"),
+# Group states of each segment, for the codes 8, 28, 60, 68, 92 and 120
+SEGMENTS = (("vdd", "idle", "idle"), ("idle", "idle", "vdd"), ("vdd", "vdd", "vdd"),
             ("vdd2", "vdd", "vdd"), ("vdd2", "vdd2", "vdd"), ("vdd2", "vdd2", "vdd2"))
 
 # A VDD plate carries a current of another phase once VDD2 cells drive TOP, so
@@ -41,7 +41,7 @@ SEGMENT = 6
 WINDOW = 1
 TAIL = 0.05
 STEP = 1e-12
-MAX_STEP = 5e-12
+MAX_STEP = 10e-12
 
 TRIM = 3
 LEVEL_EDGE = 50e-12
@@ -225,20 +225,31 @@ def device_nominal_header(corner):
     return path
 
 
-def capacitor_deck(corner):
-    """The core alone under the sample's header, every unit idle, for its Cu values."""
+def trim_sources(corner):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {((TRIM >> bit) & 1) * corner.vdrv}" for bit in range(3))
+
+
+def block_deck(corner):
+    """Under the sample's header, the core alone with every unit idle, for its Cu values,
+    and the bank and the detector on a probe node, for their admittance at the carrier."""
     ports = " ".join(" ".join([net] * UNIT_BITS) for net in ("gn", "gp", "gv"))
-    return f"""Lynsa array capacitors of this sample
+    return f"""Lynsa array capacitors and output node loads of this sample
 .include {corner.header}
 .include {corner.netlist}
 .options num_threads=1 klu
 vvdd vdd 0 {corner.vdd}
 vvdd2 vdd2 0 {corner.vdd2}
+vvdrv vdrv 0 {corner.vdrv}
 vgn gn 0 {corner.vdrv}
 vgp gp 0 {corner.vdd2}
 vgv gv 0 0
 vtop top 0 0
 xcore top {ports} vdd vdd2 0 lynsa_core
+{trim_sources(corner)}
+vdetector_reset pdrst 0 0
+vprobe probe 0 dc 0 ac 1
+xbank probe trim2 trim1 trim0 vdd vdrv 0 lynsa_tune
+xdetector probe pdrst peak vdd vdrv 0 lynsa_pkdet
 .end
 """
 
@@ -256,7 +267,6 @@ def deck(corner, cells, header):
         for kind, wanted in (("enable", ("vdd", "vdd2")), ("high", ("vdd2",))):
             levels.append(f"v{kind}{index} {kind}_source{index} 0 pwl({level_points(states, wanted, corner.vdrv)})")
             levels.append(f"r{kind}{index} {kind}_source{index} {kind}{index} 1k")
-    trim = "\n".join(f"vtrim{bit} trim{bit} 0 {((TRIM >> bit) & 1) * corner.vdrv}" for bit in range(3))
     plates = " ".join(f"v(xcore.{cell.plate_net})" for cell in cells)
     stop = segment_starts()[-1]
     return f"""Lynsa model paths: the array in three groups under its real load
@@ -289,17 +299,12 @@ ridle_gv gv_idle 0 100
 * array, output network, and the macro's bank and detector on the 50 ohm node
 xcore top {gates} vdd vdd2 0 lynsa_core
 xload top out 0 lynsa_load
-{trim}
+{trim_sources(corner)}
 xbank out trim2 trim1 trim0 vdd vdrv 0 lynsa_tune
 vdetector_reset pdrst 0 0
 xdetector out pdrst peak vdd vdrv 0 lynsa_pkdet
 
-* The same bank and detector on their own node, for their admittance at the carrier
-vprobe probe 0 dc 0 ac 1
-xbank_probe probe trim2 trim1 trim0 vdd vdrv 0 lynsa_tune
-xdetector_probe probe pdrst peak_probe vdd vdrv 0 lynsa_pkdet
-
-.save v(top) v(out) v(carrier_source) i(vprobe) {plates}
+.save v(top) v(out) v(carrier_source) {plates}
 * run to {stop:.6g}
 .end
 """
@@ -324,23 +329,9 @@ class Characterisation:
             handle.write(text)
         self.session.load(path)
 
-    def read_capacitors(self):
-        """Each Cu's value in this sample, as ngspice drew it for the core alone."""
-        self.load("capacitors.sp", capacitor_deck(self.corner))
-        self.session.command("op")
-        for cell in self.cells:
-            lines = self.session.command(f"print @c.xcore.{cell.instance}.c1[capacitance]")
-            values = [line for line in lines if "capacitance" in line and "=" in line]
-            if len(values) != 1:
-                raise measure.MeasureError(f"no capacitance printed for {cell.instance}")
-            cell.capacitance = float(values[0].split("=")[1])
-            if not 5e-15 < cell.capacitance < 50e-15:
-                raise measure.MeasureError(f"{cell.instance} reads {cell.capacitance} F")
-        self.session.command("remcirc")
-        self.load("paths.sp", deck(self.corner, self.cells, device_nominal_header(self.corner)))
-
-    def read_bank(self):
-        """Admittance that the bank and the detector put on the 50 ohm node."""
+    def read_blocks(self):
+        """Each Cu's value in this sample, as ngspice drew it, and the bank's and detector's admittance."""
+        self.load("blocks.sp", block_deck(self.corner))
         self.session.command("destroy all")
         self.session.command(f"ac lin 1 {CARRIER:.6g} {CARRIER:.6g}")
         lines = self.session.command("print i(vprobe)")
@@ -352,6 +343,17 @@ class Characterisation:
         self.bank = -complex(real, imaginary)
         if not self.bank.imag > 0:
             raise measure.MeasureError(f"the bank reads {self.bank} S, not a capacitance")
+
+        for cell in self.cells:
+            lines = self.session.command(f"print @c.xcore.{cell.instance}.c1[capacitance]")
+            values = [line for line in lines if "capacitance" in line and "=" in line]
+            if len(values) != 1:
+                raise measure.MeasureError(f"no capacitance printed for {cell.instance}")
+            cell.capacitance = float(values[0].split("=")[1])
+            if not 5e-15 < cell.capacitance < 50e-15:
+                raise measure.MeasureError(f"{cell.instance} reads {cell.capacitance} F")
+        self.session.command("remcirc")
+        self.load("paths.sp", deck(self.corner, self.cells, device_nominal_header(self.corner)))
 
     def run(self):
         self.session.command("destroy all")
@@ -424,8 +426,7 @@ def characterise(corner, log):
     """Run the array once and return its characterisation."""
     with simulator.Simulator(log) as session:
         paths = Characterisation(corner, session)
-        paths.read_capacitors()
-        paths.read_bank()
+        paths.read_blocks()
         paths.run()
         paths.fit()
     return paths

@@ -74,12 +74,17 @@ Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U
 
 ## Building and testing
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs xschem, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit under $PDK_ROOT.
+The project needs the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs xschem, ngspice, Icarus Verilog, Verilator with a C++ compiler, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, Netgen, KLayout and the SKY130 kit under $PDK_ROOT.
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists every cell from its schematic, draws the core with Magic and builds the decoder images for ngspice |
-| `make test` | The test command: unit tests of the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | The test command: Verilator lint of the decoder and the model, unit tests of the measurement code and the model, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make lint` | Verilator lint (`-Wall`) of the decoder and of the model |
+| `make model` | Builds the model's sweep bench in Icarus and in Verilator |
+| `make flow` | Runs the decoder's stock OpenROAD flow on sky130hd into build/flow, repairing at the slow and fast corners (about 2.5 minutes) |
+| `make datasheet` | Tables of every row in build/datasheet/table.md and the plots in doc/datasheet/, from the last sign-off run |
+| `make ofdm` | Plays an OFDM-like envelope through the decoder and the model in Icarus and scores it against the pa bench at tt |
 | `make picture` | Draws doc/lynsa_core.png from the core's layout with KLayout |
 | `make crossed` | Runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md (about 40 minutes, outside CI) |
 | `signoff sim signoff/lynsa.toml BENCH --corner tt` | One bench at one corner while designing |
