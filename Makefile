@@ -90,16 +90,18 @@ datasheet:
 	python3 tools/datasheet_plots.py --run $(DATASHEET_RUN) --out doc/datasheet
 
 # OFDM-like envelope through the decoder and the model, scored against the pa bench at tt
+# The playback runs in Verilator, because Icarus takes minutes over the model's eight thousand settlings.
 OFDM := $(BUILD)/ofdm
 OFDM_PARAMETERS ?= $(DATASHEET_RUN)/spec/model/tt/parameters.txt
 
 ofdm:
 	@test -f $(OFDM_PARAMETERS) || { echo "ofdm: no model parameters $(OFDM_PARAMETERS)" >&2; exit 1; }
 	python3 tools/ofdm.py envelope $(OFDM)
-	$(DECODER_IVERILOG) -s lynsa_ofdm_tb -o $(OFDM)/ofdm.vvp $(DECODER_RTL) model/lynsa_model.sv tb/lynsa_ofdm_tb.sv
-	vvp -n $(OFDM)/ofdm.vvp +codes=$(OFDM)/codes.hex +samples=$$(wc -l < $(OFDM)/codes.hex) \
-	  +played=$(OFDM)/played.txt +model_parameters=$(OFDM_PARAMETERS) > $(OFDM)/vvp.log 2>&1 \
-	  || { tail $(OFDM)/vvp.log; exit 1; }
+	$(MODEL_VERILATOR) --top-module lynsa_ofdm_tb -Mdir $(OFDM)/verilator -o lynsa_ofdm \
+	  $(DECODER_RTL) model/lynsa_model.sv tb/lynsa_ofdm_tb.sv > $(OFDM)/build.log 2>&1 || { tail -n 20 $(OFDM)/build.log; exit 1; }
+	$(OFDM)/verilator/lynsa_ofdm +codes=$(OFDM)/codes.hex +samples=$$(wc -l < $(OFDM)/codes.hex) \
+	  +played=$(OFDM)/played.txt +model_parameters=$(OFDM_PARAMETERS) > $(OFDM)/run.log 2>&1 \
+	  || { tail $(OFDM)/run.log; exit 1; }
 	python3 tools/ofdm.py score $(OFDM) --pa $(DATASHEET_RUN)/spec/pa/tt/command.log
 
 # Model sweep bench in Icarus and Verilator

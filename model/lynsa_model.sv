@@ -376,8 +376,9 @@ module lynsa_model (
   endfunction
 
   // The plates depend on TOP and TOP on the plates, so find the TOP amplitude
-  // that reproduces itself by bisection, then take the divider to OUT. A plain
-  // iteration oscillates where a weak path's table falls steeply.
+  // that reproduces itself, then take the divider to OUT. A plain iteration
+  // oscillates where a weak path's table falls steeply, so the root is kept
+  // in a bracket and found by regula falsi with the Illinois step.
   function automatic real settling_error(input logic [16:0] enable, input logic [16:0] high,
                                          input real top_amplitude);
     return magnitude(top_voltage(enable, high, top_amplitude)) - top_amplitude;
@@ -386,21 +387,46 @@ module lynsa_model (
   function automatic phasor output_voltage(input logic [16:0] enable, input logic [16:0] high);
     real low = 0.0;
     real high_end = 1.0;
-    real middle;
+    real error_low = settling_error(enable, high, 0.0);
+    real error_high;
+    real middle = 0.0;
+    real error_middle;
+    int kept = 0;
     int doublings = 0;
-    while (settling_error(enable, high, high_end) > 0.0) begin
+
+    // Bracket
+    if (error_low <= 0.0) return multiply(top_voltage(enable, high, 0.0), divider);
+    error_high = settling_error(enable, high, high_end);
+    while (error_high > 0.0) begin
       low = high_end;
+      error_low = error_high;
       high_end = 2.0 * high_end;
+      error_high = settling_error(enable, high, high_end);
       doublings++;
       if (doublings == MOST_ITERATIONS)
         $fatal(1, "lynsa_model: %s: TOP amplitude has no bound for EN %b HI %b", parameter_file, enable, high);
     end
-    for (int iteration = 0; iteration < MOST_ITERATIONS && high_end - low > 1e-13 * high_end; iteration++) begin
-      middle = 0.5 * (low + high_end);
-      if (settling_error(enable, high, middle) > 0.0) low = middle;
-      else high_end = middle;
+
+    // Regula falsi, halving the end that stays twice
+    for (int iteration = 0; iteration < MOST_ITERATIONS; iteration++) begin
+      middle = (low * error_high - high_end * error_low) / (error_high - error_low);
+      error_middle = settling_error(enable, high, middle);
+      if (error_middle <= 1e-13 * middle && -error_middle <= 1e-13 * middle)
+        return multiply(top_voltage(enable, high, middle), divider);
+      if (error_middle > 0.0) begin
+        low = middle;
+        error_low = error_middle;
+        if (kept == 1) error_high = 0.5 * error_high;
+        kept = 1;
+      end else begin
+        high_end = middle;
+        error_high = error_middle;
+        if (kept == -1) error_low = 0.5 * error_low;
+        kept = -1;
+      end
     end
-    return multiply(top_voltage(enable, high, 0.5 * (low + high_end)), divider);
+    $fatal(1, "lynsa_model: %s: TOP amplitude does not settle for EN %b HI %b", parameter_file, enable, high);
+    return multiply(top_voltage(enable, high, middle), divider);
   endfunction
 
   // Load at time zero, then follow EN and HI
