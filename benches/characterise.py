@@ -383,24 +383,40 @@ class Characterisation:
         return segments
 
     def fit(self):
-        """Each path's plate phasor against the TOP amplitude, one point a segment, over the cells on that path."""
+        """Each path's mean plate phasor in each segment, against the segment's share of the array.
+
+        Idle and VDD plates below code 64 go against the share that is enabled,
+        and VDD and VDD2 plates above it against the share on VDD2. The segment
+        with every unit on VDD gives both VDD tables their meeting point.
+        """
         self.points = {path: [] for path in PATHS}
         self.spread = 0.0
+        array = sum(cell.coupling for cell in self.cells)
         for segment, states in zip(self.segment_phasors(), SEGMENTS):
-            upper = "vdd2" in states
-            for state in set(states) | ({"idle"} if not upper else set()):
-                plates = numpy.array([plate for cell, plate in zip(self.cells, segment["plates"])
-                                      if cell_state(cell.unit, states) == state])
-                if not plates.size:
-                    raise measure.MeasureError(f"no cell on the {state} path in a segment")
+            cells = [(cell, plate, cell_state(cell.unit, states)) for cell, plate in zip(self.cells, segment["plates"])]
+            enabled = sum(cell.coupling for cell, _, state in cells if state != "idle") / array
+            on_vdd2 = sum(cell.coupling for cell, _, state in cells if state == "vdd2") / array
+            upper = on_vdd2 > 0
+            for state in {state for _, _, state in cells}:
+                plates = numpy.array([plate for _, plate, cell_state_ in cells if cell_state_ == state])
                 mean = complex(numpy.mean(plates))
                 self.spread = max(self.spread, float(numpy.max(numpy.abs(plates - mean))) / max(abs(mean), 1e-3))
-                path = state if state != "vdd" else "vdd_upper" if upper else "vdd_lower"
-                self.points[path].append((abs(segment["top"]), mean, abs(segment["out"])))
+                if state == "idle" and not upper:
+                    self.points["idle"].append((enabled, mean))
+                elif state == "vdd" and not upper:
+                    self.points["vdd_lower"].append((enabled, mean))
+                    if all(group == "vdd" for group in states):
+                        self.points["vdd_upper"].append((0.0, mean))
+                elif state == "vdd":
+                    self.points["vdd_upper"].append((on_vdd2, mean))
+                elif state == "vdd2":
+                    self.points["vdd2"].append((on_vdd2, mean))
         for path, points in self.points.items():
             if len(points) < 2:
                 raise measure.MeasureError(f"the {path} path has {len(points)} load point")
             points.sort(key=lambda point: point[0])
+        # With nothing enabled nothing drives an idle plate.
+        self.points["idle"].insert(0, (0.0, 0j))
         return self.points
 
     def parameters(self):
@@ -415,9 +431,13 @@ class Characterisation:
         for path in PATHS:
             square = 2 / math.pi * supply[path]
             # Phases run on from point to point, so that the model interpolates across 180 degrees.
-            phases = numpy.degrees(numpy.unwrap([cmath.phase(plate) for _, plate, _ in self.points[path]]))
-            for (top, plate, _), phase in zip(self.points[path], phases):
-                lines.append(f"point {path} {top:.9e} {abs(plate) / square:.9e} {phase:.9e}")
+            # A plate at zero takes its neighbour's phase.
+            angles = [cmath.phase(plate) for _, plate in self.points[path]]
+            angles = [angle if abs(plate) > 0 else angles[index + 1]
+                      for index, ((_, plate), angle) in enumerate(zip(self.points[path], angles))]
+            phases = numpy.degrees(numpy.unwrap(angles))
+            for (share, plate), phase in zip(self.points[path], phases):
+                lines.append(f"point {path} {share:.9e} {abs(plate) / square:.9e} {phase:.9e}")
         lines += [f"cell {cell.unit} {cell.coupling:.9e}" for cell in self.cells]
         return "\n".join(lines) + "\n"
 

@@ -66,7 +66,7 @@ def model_figures(codes):
 def path_figures(paths):
     figures = []
     for path in characterise.PATHS:
-        for index, (top, plate, _) in enumerate(paths.points[path]):
+        for index, (_, plate) in enumerate(paths.points[path]):
             figures.append(f"{path}_plate_{index}_mv = {abs(plate) * 1e3:.2f}")
     figures.append(f"plate_spread_pct = {paths.spread * 100:.2f}")
     figures.append(f"top_parasitic_ff = {paths.top_capacitance * 1e15:.2f}")

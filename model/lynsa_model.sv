@@ -11,12 +11,12 @@ module lynsa_model (
   localparam int UNITS = 17;
   localparam int MOST_CELLS = 64;
   localparam int MOST_POINTS = 16;
-  localparam int MOST_ITERATIONS = 100;
 
   typedef enum logic [1:0] {IDLE, ON_VDD, ON_VDD2} cell_state;
 
-  // Plate tables. A VDD plate has one for the lower codes, beside idle cells,
-  // and one for the upper codes, beside VDD2 cells, whose TOP turns its current.
+  // Plate tables. Idle and VDD plates below code 64 follow the share of the
+  // array's capacitance that is enabled, and VDD and VDD2 plates above it the
+  // share that is on VDD2, because VDD2 cells driving TOP turn a VDD plate's current.
   typedef enum logic [1:0] {IDLE_PATH, VDD_LOWER, VDD_UPPER, VDD2_PATH} plate_path;
   localparam int PATHS = 4;
 
@@ -185,9 +185,9 @@ module lynsa_model (
   bit    given [SCALARS];
   int    unit_cells [UNITS];
 
-  // Plate phasor of each path against the TOP amplitude, MOST_POINTS a path
+  // Plate phasor of each path against its share, MOST_POINTS a path
   int    points [PATHS];
-  real   point_top [PATHS * MOST_POINTS];
+  real   point_share [PATHS * MOST_POINTS];
   real   point_gain [PATHS * MOST_POINTS];
   real   point_phase [PATHS * MOST_POINTS];
 
@@ -225,25 +225,25 @@ module lynsa_model (
 
   task automatic read_point(input string line, input int line_number);
     int path = path_index(word(line, 1));
-    string top = word(line, 2);
+    string share = word(line, 2);
     string gain = word(line, 3);
     string degrees = word(line, 4);
     int index;
-    if (word_count(line) != 5 || path < 0 || !is_number(top) || !is_number(gain) || !is_number(degrees))
-      $fatal(1, "lynsa_model: %s line %0d: point needs a path, a TOP amplitude, a gain and a phase",
+    if (word_count(line) != 5 || path < 0 || !is_number(share) || !is_number(gain) || !is_number(degrees))
+      $fatal(1, "lynsa_model: %s line %0d: point needs a path, a share, a gain and a phase",
              parameter_file, line_number);
     if (points[path] == MOST_POINTS)
       $fatal(1, "lynsa_model: %s line %0d: more than %0d points on one path", parameter_file, line_number,
              MOST_POINTS);
     index = path * MOST_POINTS + points[path];
-    point_top[index] = top.atoreal();
+    point_share[index] = share.atoreal();
     point_gain[index] = gain.atoreal();
     point_phase[index] = degrees.atoreal();
-    if (!(point_top[index] >= 0.0) || !(point_gain[index] >= 0.0))
-      $fatal(1, "lynsa_model: %s line %0d: a point's TOP amplitude and gain must not be negative",
+    if (!(point_share[index] >= 0.0) || !(point_gain[index] >= 0.0))
+      $fatal(1, "lynsa_model: %s line %0d: a point's share and gain must not be negative",
              parameter_file, line_number);
-    if (points[path] > 0 && !(point_top[index] > point_top[index - 1]))
-      $fatal(1, "lynsa_model: %s line %0d: points of a path must rise in TOP amplitude", parameter_file,
+    if (points[path] > 0 && !(point_share[index] > point_share[index - 1]))
+      $fatal(1, "lynsa_model: %s line %0d: points of a path must rise in share", parameter_file,
              line_number);
     points[path]++;
   endtask
@@ -341,92 +341,47 @@ module lynsa_model (
     return ON_VDD;
   endfunction
 
-  // Plate source of a path at a TOP amplitude: gain and phase run straight
-  // between the path's points and on along its end segments beyond them.
-  function automatic phasor plate_source(input plate_path state, input real top_amplitude);
-    int first = state * MOST_POINTS;
+  // Plate source of a path at a share: gain and phase run straight between
+  // the path's points and on along its end segments beyond them.
+  function automatic phasor plate_source(input plate_path path, input real share);
+    int first = path * MOST_POINTS;
     int below = first;
-    real share;
+    real along;
     real gain;
     real degrees;
-    while (below < first + points[state] - 2 && top_amplitude > point_top[below + 1]) below++;
-    share = (top_amplitude - point_top[below]) / (point_top[below + 1] - point_top[below]);
-    gain = point_gain[below] + share * (point_gain[below + 1] - point_gain[below]);
-    degrees = point_phase[below] + share * (point_phase[below + 1] - point_phase[below]);
+    while (below < first + points[path] - 2 && share > point_share[below + 1]) below++;
+    along = (share - point_share[below]) / (point_share[below + 1] - point_share[below]);
+    gain = point_gain[below] + along * (point_gain[below + 1] - point_gain[below]);
+    degrees = point_phase[below] + along * (point_phase[below + 1] - point_phase[below]);
     if (gain < 0.0) gain = 0.0;
-    return polar(gain * (2.0 / PI) * (state == VDD2_PATH ? value[SUPPLY_VDD2] : value[SUPPLY_VDD]), degrees);
+    return polar(gain * (2.0 / PI) * (path == VDD2_PATH ? value[SUPPLY_VDD2] : value[SUPPLY_VDD]), degrees);
   endfunction
 
-  // TOP from every cell, each plate taken at the TOP amplitude given
-  function automatic phasor top_voltage(input logic [16:0] enable, input logic [16:0] high,
-                                        input real top_amplitude);
+  // Plates at this code's shares, TOP from every cell, then the divider to OUT
+  function automatic phasor output_voltage(input logic [16:0] enable, input logic [16:0] high);
     phasor driven = phasor_of(0.0, 0.0);
     phasor total = add(top_admittance, load_admittance);
     phasor admittance;
     phasor source [3];
-    source[IDLE] = plate_source(IDLE_PATH, top_amplitude);
-    source[ON_VDD] = plate_source(plate_path'(high != '0 ? VDD_UPPER : VDD_LOWER), top_amplitude);
-    source[ON_VDD2] = plate_source(VDD2_PATH, top_amplitude);
+    real array = 0.0;
+    real enabled = 0.0;
+    real on_vdd2 = 0.0;
+    for (int k = 0; k < cells; k++) begin
+      array += cell_capacitance[k];
+      if (enable[cell_bit[k]]) enabled += cell_capacitance[k];
+      if (enable[cell_bit[k]] && high[cell_bit[k]]) on_vdd2 += cell_capacitance[k];
+    end
+    source[IDLE] = plate_source(IDLE_PATH, enabled / array);
+    if (on_vdd2 > 0.0) source[ON_VDD] = plate_source(VDD_UPPER, on_vdd2 / array);
+    else source[ON_VDD] = plate_source(VDD_LOWER, enabled / array);
+    source[ON_VDD2] = plate_source(VDD2_PATH, on_vdd2 / array);
+
     for (int k = 0; k < cells; k++) begin
       admittance = phasor_of(0.0, omega * cell_capacitance[k]);
       driven = add(driven, multiply(admittance, source[state_of(enable[cell_bit[k]], high[cell_bit[k]])]));
       total = add(total, admittance);
     end
-    return divide(driven, total);
-  endfunction
-
-  // The plates depend on TOP and TOP on the plates, so find the TOP amplitude
-  // that reproduces itself, then take the divider to OUT. A plain iteration
-  // oscillates where a weak path's table falls steeply, so the root is kept
-  // in a bracket and found by regula falsi with the Illinois step.
-  function automatic real settling_error(input logic [16:0] enable, input logic [16:0] high,
-                                         input real top_amplitude);
-    return magnitude(top_voltage(enable, high, top_amplitude)) - top_amplitude;
-  endfunction
-
-  function automatic phasor output_voltage(input logic [16:0] enable, input logic [16:0] high);
-    real low = 0.0;
-    real high_end = 1.0;
-    real error_low = settling_error(enable, high, 0.0);
-    real error_high;
-    real middle = 0.0;
-    real error_middle;
-    int kept = 0;
-    int doublings = 0;
-
-    // Bracket
-    if (error_low <= 0.0) return multiply(top_voltage(enable, high, 0.0), divider);
-    error_high = settling_error(enable, high, high_end);
-    while (error_high > 0.0) begin
-      low = high_end;
-      error_low = error_high;
-      high_end = 2.0 * high_end;
-      error_high = settling_error(enable, high, high_end);
-      doublings++;
-      if (doublings == MOST_ITERATIONS)
-        $fatal(1, "lynsa_model: %s: TOP amplitude has no bound for EN %b HI %b", parameter_file, enable, high);
-    end
-
-    // Regula falsi, halving the end that stays twice
-    for (int iteration = 0; iteration < MOST_ITERATIONS; iteration++) begin
-      middle = (low * error_high - high_end * error_low) / (error_high - error_low);
-      error_middle = settling_error(enable, high, middle);
-      if (error_middle <= 1e-13 * middle && -error_middle <= 1e-13 * middle)
-        return multiply(top_voltage(enable, high, middle), divider);
-      if (error_middle > 0.0) begin
-        low = middle;
-        error_low = error_middle;
-        if (kept == 1) error_high = 0.5 * error_high;
-        kept = 1;
-      end else begin
-        high_end = middle;
-        error_high = error_middle;
-        if (kept == -1) error_low = 0.5 * error_low;
-        kept = -1;
-      end
-    end
-    $fatal(1, "lynsa_model: %s: TOP amplitude does not settle for EN %b HI %b", parameter_file, enable, high);
-    return multiply(top_voltage(enable, high, middle), divider);
+    return multiply(divide(driven, total), divider);
   endfunction
 
   // Load at time zero, then follow EN and HI

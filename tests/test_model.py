@@ -33,24 +33,24 @@ IDEAL_SCALARS = {
     "load_resistance": 50.0, "bank_conductance": 0.0,
     "bank_susceptance": 2 * math.pi * 2.4e9 * 1.68e-12,
 }
-IDEAL_POINTS = {"idle": [(0.0, 0.0, 0.0), (10.0, 0.0, 0.0)],
-                "vdd_lower": [(0.0, 1.0, 0.0), (10.0, 1.0, 0.0)],
-                "vdd_upper": [(0.0, 1.0, 0.0), (10.0, 1.0, 0.0)],
-                "vdd2": [(0.0, 1.0, 0.0), (10.0, 1.0, 0.0)]}
+IDEAL_POINTS = {"idle": [(0.0, 0.0, 0.0), (1.0, 0.0, 0.0)],
+                "vdd_lower": [(0.0, 1.0, 0.0), (1.0, 1.0, 0.0)],
+                "vdd_upper": [(0.0, 1.0, 0.0), (1.0, 1.0, 0.0)],
+                "vdd2": [(0.0, 1.0, 0.0), (1.0, 1.0, 0.0)]}
 
 # The typical file holds example figures, not a measurement, chosen so that
-# every term of the equations counts: plates that sag and turn with the TOP
-# amplitude, an idle plate that follows TOP, and points to extrapolate beyond. Its cells are 15.1 fF, moved by -0.2% to
+# every term of the equations counts: plates that sag and turn with their share
+# of the array, an idle plate that follows, and points to extrapolate beyond. Its cells are 15.1 fF, moved by -0.2% to
 # +0.2% in steps of 0.05% in the fixed pattern of typical_capacitance.
 TYPICAL_SCALARS = {
     "frequency": 2.4e9, "vdd": 0.9, "vdd2": 1.8, "top_capacitance": 4.4e-14,
     "series_inductance": 6.1e-9, "quality": 15.0, "match_capacitance": 1.6e-13,
     "load_resistance": 50.0, "bank_conductance": 1.0e-4, "bank_susceptance": 2.5e-2,
 }
-TYPICAL_POINTS = {"idle": [(0.2, 0.03, 175.0), (0.5, 0.08, 184.0), (0.9, 0.14, 197.0)],
-                  "vdd_lower": [(0.2, 0.86, 28.0), (0.5, 0.77, 42.0), (0.9, 0.68, 59.0), (1.0, 0.66, 65.0)],
-                  "vdd_upper": [(1.15, 0.655, 70.0), (1.6, 0.66, 83.0)],
-                  "vdd2": [(1.15, 0.74, 49.0), (1.6, 0.70, 60.0), (2.0, 0.65, 71.0)]}
+TYPICAL_POINTS = {"idle": [(0.0, 0.0, 175.0), (0.13, 0.03, 175.0), (0.44, 0.08, 184.0), (0.95, 0.14, 197.0)],
+                  "vdd_lower": [(0.13, 0.86, 28.0), (0.44, 0.77, 42.0), (0.82, 0.68, 59.0), (0.95, 0.66, 65.0)],
+                  "vdd_upper": [(0.0, 0.66, 65.0), (0.13, 0.655, 70.0), (0.51, 0.66, 83.0)],
+                  "vdd2": [(0.13, 0.74, 49.0), (0.51, 0.70, 60.0), (0.95, 0.65, 71.0)]}
 
 
 def typical_capacitance(cell):
@@ -85,17 +85,17 @@ def decoded(code):
     return (1 << len(UNIT_CELLS)) - 1, array_code(level - ARRAY_CU)
 
 
-def plate_source(scalars, points, path, top_amplitude):
+def plate_source(scalars, points, path, share):
     """Gain and phase straight between a path's points, and on along its end segments."""
     table = points[path]
     below = 0
-    while below < len(table) - 2 and top_amplitude > table[below + 1][0]:
+    while below < len(table) - 2 and share > table[below + 1][0]:
         below += 1
-    (top_low, gain_low, phase_low), (top_high, gain_high, phase_high) = table[below], table[below + 1]
-    share = (top_amplitude - top_low) / (top_high - top_low)
-    gain = max(0.0, gain_low + share * (gain_high - gain_low))
+    (share_low, gain_low, phase_low), (share_high, gain_high, phase_high) = table[below], table[below + 1]
+    along = (share - share_low) / (share_high - share_low)
+    gain = max(0.0, gain_low + along * (gain_high - gain_low))
     supply = scalars["vdd2"] if path == "vdd2" else scalars["vdd"]
-    return cmath.rect(gain * 2 / math.pi * supply, math.radians(phase_low + share * (phase_high - phase_low)))
+    return cmath.rect(gain * 2 / math.pi * supply, math.radians(phase_low + along * (phase_high - phase_low)))
 
 
 def output_voltage(parameters, enable, high):
@@ -111,29 +111,20 @@ def output_voltage(parameters, enable, high):
                  + complex(scalars["bank_conductance"], scalars["bank_susceptance"]))
     load = 1 / (series + shunt)
 
-    # TOP at a given amplitude of its own
+    # Plates at the code's shares of the array
     states = ["idle" if not enable >> unit & 1 else "vdd2" if high >> unit & 1 else "vdd" for unit, _ in cells]
-    total = sum(1j * omega * capacitance for _, capacitance in cells) + 1j * omega * scalars["top_capacitance"] + load
+    array = sum(capacitance for _, capacitance in cells)
+    enabled = sum(capacitance for (_, capacitance), state in zip(cells, states) if state != "idle") / array
+    on_vdd2 = sum(capacitance for (_, capacitance), state in zip(cells, states) if state == "vdd2") / array
+    sources = {"idle": plate_source(scalars, points, "idle", enabled),
+               "vdd": (plate_source(scalars, points, "vdd_upper", on_vdd2) if on_vdd2 > 0
+                       else plate_source(scalars, points, "vdd_lower", enabled)),
+               "vdd2": plate_source(scalars, points, "vdd2", on_vdd2)}
 
-    def top_at(top_amplitude):
-        sources = {"idle": plate_source(scalars, points, "idle", top_amplitude),
-                   "vdd": plate_source(scalars, points, "vdd_upper" if high else "vdd_lower", top_amplitude),
-                   "vdd2": plate_source(scalars, points, "vdd2", top_amplitude)}
-        return sum(1j * omega * capacitance * sources[state] for (_, capacitance), state in zip(cells, states)) / total
-
-    # The TOP amplitude that reproduces itself, by bisection, then OUT
-    low, high_end = 0.0, 1.0
-    while abs(top_at(high_end)) > high_end:
-        low, high_end = high_end, 2 * high_end
-    for _ in range(100):
-        if high_end - low <= 1e-13 * high_end:
-            break
-        middle = (low + high_end) / 2
-        if abs(top_at(middle)) > middle:
-            low = middle
-        else:
-            high_end = middle
-    return top_at((low + high_end) / 2) * shunt / (series + shunt)
+    # TOP and OUT
+    total = array * 1j * omega + 1j * omega * scalars["top_capacitance"] + load
+    top = sum(1j * omega * capacitance * sources[state] for (_, capacitance), state in zip(cells, states)) / total
+    return top * shunt / (series + shunt)
 
 
 def close(value, reference, relative=1e-9):
@@ -242,10 +233,10 @@ class Sweep(unittest.TestCase):
             "missing name top_capacitance": [line for line in lines if not line.startswith("top_capacitance ")],
             "unreadable value of quality": [re.sub(r"^quality .*", "quality 15.0x", line) for line in lines],
             "unknown name vdd_gian": lines + ["vdd_gian 0.9"],
-            "point needs a path": [re.sub(r"^point vdd_lower 1.0 ", "point vdd_lower 1.0x ", line) for line in lines],
-            "fewer than two points on a path": [line for line in lines if not line.startswith("point vdd2 2.0")
-                                                and not line.startswith("point vdd2 1.6")],
-            "points of a path must rise": [re.sub(r"^point vdd_lower 1.0 ", "point vdd_lower 0.85 ", line)
+            "point needs a path": [re.sub(r"^point vdd_lower 0.95 ", "point vdd_lower 0.95x ", line) for line in lines],
+            "fewer than two points on a path": [line for line in lines if not line.startswith("point vdd2 0.95")
+                                                and not line.startswith("point vdd2 0.51")],
+            "points of a path must rise": [re.sub(r"^point vdd_lower 0.95 ", "point vdd_lower 0.8 ", line)
                                            for line in lines],
             "quality given twice": lines + ["quality 15"],
             "no cell on unit bit 16": [line for line in lines if not line.startswith("cell 16 ")],
