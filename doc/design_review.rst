@@ -65,7 +65,9 @@ First round
      - Codes run 0 to 126 and the decoder saturates 127. INL and falls are
        taken over 0 to 126.
      - decoder (clamp), model bench at ratios 1.98 and 2.02
-     - Clamp met. The model is not built yet.
+     - Met. The decoder saturates 127, and the model bench takes INL and
+       falls over codes 0 to 126, at ss_hot (ratio 1.98) and ff_hot (2.02)
+       too.
    * - 5
      - A model built from on-resistance alone cannot see duty or edge timing,
        which can cost more than 1 LSB of INL.
@@ -73,7 +75,10 @@ First round
      - The model takes amplitude and phase per path from a transistor block
        bench at each corner.
      - Own check of the model against transistors at codes 63 and 126
-     - Not built yet, listed as pending.
+     - Met. The model takes each path's plate amplitude and phase from the
+       array on transistors under its real load at each corner, and agrees
+       with the whole circuit within 0.384 dB at full code and 0.204 dB at
+       code 63 (agreement bench, ss_cold worst).
    * - 6
      - EN and HI are asynchronous to the phase clock. Bits of one change can
        land a cycle apart, and a latch closing on a moving HI can leave a mid
@@ -174,7 +179,9 @@ Second round
      - The model must use a separate resistance (and edge timing) for idle, VDD
        and VDD2 cells, taken under load current.
      - Model bench and its own check at code 63
-     - Not built yet. The rule stands on the pending list with the model.
+     - Met. The idle, VDD and VDD2 paths each have their own table under load
+       current, and VDD two, one below and one above code 63. The model
+       agrees with the whole circuit within 0.204 dB at code 63.
    * - 4
      - If EN and HI were decoded after the register, a code change could glitch
        and be latched by the units.
@@ -266,10 +273,12 @@ the pa bench at tt on the extracted core unless another run is named.
      - One ngspice process a pa run, seeded runs without back-off codes.
      - cpu_seconds and setup_cpu_seconds of every pa run; the README's
        table of CI time
-     - Met. The pa bench runs in one process through libngspice, 885 CPU
-       seconds at tt for 138.5 cycles. The sign-off of lynsa took 190
-       CPU-minutes and 26.7 minutes on an idle machine. The whole run's time
-       and each bench's share are in the README.
+     - Open. The pa bench runs in one process through libngspice, 885 CPU
+       seconds at tt for 138.5 cycles, and the sign-off of lynsa took 190
+       CPU-minutes before the model. With the model and agreement benches
+       it took 250 CPU-minutes and 33.7 minutes on 8 cores, over the 200
+       CPU-minutes that we aim at. The whole run's time and each bench's
+       share are in the README.
    * - 7
      - Full-code power has 0.28 dB of margin at ss_hot on the schematic.
      - medium

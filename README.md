@@ -18,7 +18,7 @@ The series inductor (6.1 nH) and the L-match's shunt capacitor Cm on the 50 ohm 
 
 ## Results
 
-The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with three mismatch samples where the row asks). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from the sign-off run `signoff run signoff/lynsa.toml` of continuous integration: `.ci/run` on a clean clone of commit adee83a with an empty HOME on 2026-12-20, which ended in SIGNOFF OPEN because every row that fails is on signoff/pending.
+The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with mismatch samples where the row asks, three for the trim loss and eight for the model's INL). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from `signoff run signoff/lynsa.toml` on a clean clone of commit 2567efe on 2026-12-21, which ended in SIGNOFF OPEN because every row that fails is on signoff/pending. Its transistor figures equal those of continuous integration on commit adee83a, whose circuit it shares. The model's figures come from the model, whose parameters the model bench takes from the array on transistors at the same corner. The datasheet (doc/datasheet.md) gives every row at every corner, with plots.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
@@ -32,11 +32,17 @@ The table gives the worst figure over the corners that each row covers (tt, ss_c
 | Total power at full code (power_total) | at most 40 mW | 39.6 mW | tt | schematic, extracted core | met |
 | Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 2 | ss_cold, ss_hot | schematic, extracted core | missed at ss_cold (2) and ss_hot (2) |
 | Envelope order errors (chip_function) | 0 | 0 | tt | schematic, extracted core | met |
-| Decoder bench failures and unknown outputs after reset | 0 | 0 and 0 | | logic simulation | met |
-| Model INL, model falls, model agreement | | | | | model not built |
-| Decoder flow violations and slack | | | | | flow not built |
+| Amplitude INL over all codes with Cu mismatch (model_inl) | at most 1 LSB | 7.34 LSB | ss_cold | model, eight samples a corner | missed at every corner |
+| Model falls over all codes (model_monotonic) | 0 | 0 | every corner | model | met |
+| Model against transistors at full code (model_agreement) | at most 0.5 dB | 0.384 dB | ss_cold | model against schematic, extracted core | met |
+| Model against transistors at code 63 (model_agreement_63) | at most 0.5 dB | 0.204 dB | ss_cold | model against schematic, extracted core | met |
+| Decoder bench failures around the model, and unknown outputs after reset | 0 | 0 and 0 | | logic simulation | met |
+| Decoder flow: routing and antenna violations | 0 | 0 | | OpenROAD flow on sky130hd | met |
+| Decoder flow: worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.1200 and 0.1195 ns | | routed decoder with its parasitics | met |
 | Stretch: full-code power 10 dBm | at least 10 dBm | 5.59 dBm | ss_hot | schematic, extracted core | missed |
 | Stretch: efficiency ratios 0.85 | at least 0.85 | 0.845 and 1.055 | ss_hot | schematic, extracted core | 3 dB ratio missed |
+
+The model puts every code between the transistor points. Its INL peaks near code 95 at every corner, at 5.2 LSB at tt, 7.3 at ss_cold, 4.5 at ss_hot and 1.6 at ff_hot (trim code 3), and eight Cu mismatch samples move it by 0.02 LSB at most, so the output stage's own nonlinearity sets it, as it sets the transistor INL below.
 
 At tt the full code gives 8.35 dBm at 50.2% drain efficiency, and 9.54 dBm at 44.8% at ff_hot. The array is not yet linear. Its largest amplitude INL against the line through full code is 2.3 LSB at tt, 5.2 LSB at ss_cold, 6.1 LSB at ss_hot and 1.3 LSB at ff_hot (pa bench, codes 16 to 89), and a VDD2 cell delivers 9 to 12% less than twice a VDD cell at the slow corners. The predriver's VDD path is skewed so that the VDD plate's edges meet the VDD2 plate's within 3 ps at every corner (edges bench), which took the slow corners' INL from 15 and 9 LSB and AM-PM at tt from 38 degrees, at five points of drain efficiency (doc/failures.md, skewed VDD path). The project's own rows for the design review's findings and the block benches are met except those on the pending list.
 
@@ -54,6 +60,7 @@ Open rows and their reasons are listed in signoff/pending.
 | lynsa_pkdet | cells/lynsa_pkdet.sch | Biased capacitive tap of RFSNS, diode-connected nfet onto a hold capacitor, bleed and reset |
 | lynsa_cmp | cells/lynsa_cmp.sch | StrongARM comparator behind pfet source followers, with a pair that cancels the strobe kickback, and an SR latch |
 | lynsa_pa | spice/lynsa_pa.spice | Connects the analog blocks |
+| lynsa_model | model/lynsa_model.sv | Real-number model of the array and its load. Each cell's plate takes its path's measured amplitude and phase (idle, VDD below and above code 63, VDD2) at the code's share of the array, its own Cu, the capacitance at TOP and the supply ratio, and the lumped network gives the output's amplitude and phase. benches/model.py measures the tables on transistors at each corner |
 
 Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U14 (bits 2 to 16, four Cu each). A picture of the drawn core is in doc/lynsa_core.png.
 
@@ -89,7 +96,7 @@ The project needs the sign-off command `signoff`, which judges every figure agai
 | `make crossed` | Runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md (about 40 minutes, outside CI) |
 | `signoff sim signoff/lynsa.toml BENCH --corner tt` | One bench at one corner while designing |
 
-Continuous integration runs `.ci/run`, which installs what it uses, builds everything from source and calls `make test`. signoff/core.toml judges the drawn core alone (DRC, LVS and its array capacitance) and signoff/lynsa.toml the whole macro.
+Continuous integration runs `.ci/run`, which installs what it uses, builds everything from source and calls `make test`. Four planted faults, each a patch that sign-off applies to a copy, must be caught: a boundary slip in the decoder (decoder bench), two decimal slips in the predriver's widths (one moves the VDD2 plate so far that the model's amplitude falls above code 63, the other is caught on the VDD2 duty), and a missing plate via in the core's layout (LVS). signoff/core.toml judges the drawn core alone (DRC, LVS and its array capacitance) and signoff/lynsa.toml the whole macro.
 
 Items not met yet, and parts not built yet, are listed in signoff/pending with their measured figure and reason. The design review's findings and their status are in doc/design_review.rst, design failures in doc/failures.md, and the crossed corners in doc/crossed_corners.md.
 
@@ -97,18 +104,22 @@ Items not met yet, and parts not built yet, are listed in signoff/pending with t
 
 The pa bench loads the whole macro once a run into the ngspice library and changes the trim code, the envelope code and the tester's ladder between analyses. A run spends about 15 CPU seconds on set-up, then 6.3 to 7.0 CPU seconds a carrier cycle with KLU on an idle machine, and holds 1.8 GB. The nominal run at each corner takes the eight trim runs and the code runs (122 to 137 carrier cycles), and the three seeded runs at tt, which judge only the trim loss, take the trim runs alone (85 to 95 cycles). Every deck of the whole macro and the edges and drvenergy decks use KLU, which halved the staircase's time at tt (1,117 against 2,325 CPU seconds, same step amplitudes).
 
-That `.ci/run` took 34.5 minutes of wall time and 204 CPU-minutes on 8 cores (GNU time over the whole script, user and system time). It shared the machine with `make crossed` (two ngspice processes) for most of its run, so its times are inflated. We therefore ran `signoff run signoff/lynsa.toml` again in the same clone of adee83a with the machine otherwise idle. That run took 26.7 minutes of wall time and 190 CPU-minutes (GNU time), of which the benches took 1,515 s and the planted faults 84 s, and its benches' analyses add up to 177 CPU-minutes, within the 200 CPU-minutes that we aim at. On a 2-core machine the whole of `.ci/run` would need about 100 minutes, within the CI limit of 120.
+The model bench runs the array with three predrivers that stand for groups of units, 38 carrier cycles at about 40 CPU seconds a run, at each of the four corners with eight Cu mismatch samples. The agreement bench runs the same characterisation and the whole macro at codes 126 and 63, about 3 CPU-minutes a corner.
+
+`signoff run signoff/lynsa.toml` on a clean clone of commit 2567efe took 33.7 minutes of wall time and 250 CPU-minutes on 8 cores (GNU time, user and system), of which the benches took 1,891 s and the planted faults 131 s. Its benches' analyses add up to 230 CPU-minutes, over the 200 CPU-minutes that we aim at. The model and agreement benches take 45 of them, and the benches that were there before take 185, against 177 in the earlier idle run. On a 2-core machine the whole of `.ci/run` would need about 135 minutes, over the CI limit of 120.
 
 | Bench | Runs | CPU minutes | Share |
 |---|---|---|---|
-| pa | 7 | 89.3 | 50.5% |
-| staircase | 4 | 52.6 | 29.7% |
-| modechange | 4 | 15.5 | 8.7% |
-| chip | 1 | 9.6 | 5.4% |
-| edges | 4 | 5.2 | 2.9% |
-| drvenergy | 1 | 2.4 | 1.4% |
-| pkdet | 4 | 1.6 | 0.9% |
+| pa | 7 | 94.2 | 41.0% |
+| staircase | 4 | 57.1 | 24.9% |
+| model | 36 | 33.5 | 14.6% |
+| modechange | 4 | 13.0 | 5.7% |
+| agreement | 4 | 11.7 | 5.1% |
+| chip | 1 | 10.9 | 4.7% |
+| edges | 4 | 4.8 | 2.1% |
+| drvenergy | 1 | 2.2 | 1.0% |
+| pkdet | 4 | 1.7 | 0.7% |
 | cmp | 4 | 0.4 | 0.2% |
-| tune | 4 | 0.3 | 0.2% |
+| tune | 4 | 0.2 | 0.1% |
 
-The CPU minutes are the analysis times in each ngspice log and the pa bench's own cpu_seconds, from the build folder of the idle run. The onres, powerup and decoder benches print no CPU time and are not counted.
+The CPU minutes are the analysis times in each ngspice log and the pa, model and agreement benches' own cpu_seconds, from that run's build folder. The onres, powerup, decoder and flow benches print no CPU time and are not counted. The flow took 171 CPU seconds when it was built (GNU time).

@@ -123,10 +123,10 @@ With the plate centred 20 ps after a clock edge, the pa bench's window held one 
 ## Model
 
 ### A plate source behind a path impedance did not fit
-The first model gave each path a Thevenin source and impedance, fitted to every cell's plate phasor against its current over six codes of a grouped-array run (scratch, tt). The VDD path fitted with 12% residual and the VDD2 path with 9%, with impedances of 750 to 1,480 ohm a cell and large reactances, far from the 390 ohm that the idle path gave and that the ground switch explains. The VDD plate's phase moved from 40 to 87 degrees between codes 24 and 102, which the floating plate makes and a fixed impedance cannot. The model now takes each path's plate phasor from a table against the TOP amplitude.
+The first model gave each path a Thevenin source and impedance, fitted to every cell's plate phasor against its current over six codes of a grouped-array run (scratch, tt). The VDD path fitted with 12% residual and the VDD2 path with 9%, with impedances of 750 to 1,480 ohm a cell and large reactances, far from the 390 ohm that the idle path gave and that the ground switch explains. The VDD plate's phase moved from 40 to 87 degrees between codes 24 and 102, which the floating plate makes and a fixed impedance cannot. The model now takes each path's plate phasor from a table of measured points.
 
 ### One VDD table for both halves of the code range
-With one VDD table over codes 8 to 92, the model's amplitude at code 63 stood 1.09 dB above the whole circuit's at ss_cold (332 against 293 mV, agreement bench in `signoff sim`, trim code 3), against 0.16 dB at tt. At ss_cold the VDD plate's amplitude rose from 311 to 444 mV between codes 60 and 92 because there the VDD2 cells drive TOP and turn the VDD plate's current, and the table lent that rise to code 63, where every cell is on VDD. The VDD path now has a table for the codes up to 63 and one for the codes above, and the agreement at code 63 went to 0.23 dB at ss_cold.
+With one VDD table against the TOP amplitude over codes 8 to 92, the model's amplitude at code 63 stood 1.09 dB above the whole circuit's at ss_cold (332 against 293 mV, agreement bench in `signoff sim`, trim code 3), against 0.16 dB at tt. At ss_cold the VDD plate's amplitude rose from 311 to 444 mV between codes 60 and 92 because there the VDD2 cells drive TOP and turn the VDD plate's current, and the table lent that rise to code 63, where every cell is on VDD. The VDD path now has a table for the codes up to 63 and one for the codes above, and the agreement at code 63 went to 0.23 dB at ss_cold.
 
 ### Groups of unequal units
 A predriver with m = 6 stood for B0, B1 and U0 to U3, so it drove 19 Cu of switch gates as if they were 24. That group's plates came out 5% higher and 4 degrees earlier than the other groups' in the same segment (scratch, tt). B0 and B1 now stay idle in the path run and the three groups hold only unary units. The model gives B0 and B1 the unary units' tables, so it does not see their faster edges, which cause the staircase's falls at the slow corners.
@@ -135,10 +135,10 @@ A predriver with m = 6 stood for B0, B1 and U0 to U3, so it drove 19 Cu of switc
 With the samples' device mismatch on, one draw moved a whole group's predriver, and at ss_cold the model's INL ranged from 6.0 to 21.1 LSB over eight samples, the plate spread within a path up to 47% (model bench in `signoff sim`). No array has seven units that share one predriver's draw. The path run now keeps the corner with device mismatch off, and each sample's Cu come from the core alone under the sample's own header, which took the range to 11.87 to 11.96 LSB.
 
 ### Segments too short to settle
-With five cycles a segment the network equation, fed the measured plate phasors, missed the measured TOP amplitude by up to 5% at ss_cold, against 0.3% with eight cycles (scratch), because the envelope was still moving in the one-cycle window. The tables themselves moved only along their curves, so the model's amplitudes changed by under 1.5%. The runs now hold the first segment for 8 cycles and the others for 6.
+With five cycles a segment the network equation, fed the measured plate phasors, missed the measured TOP amplitude by up to 5% at ss_cold, against 0.3% with eight cycles (scratch), because the envelope was still moving in the one-cycle window. The tables themselves moved only along their curves, so the model's amplitudes changed by under 1.5%. The runs now hold the first segment for 8 cycles and the others for 6. Dropping a segment at code 52 and doubling the largest time step to 10 ps then halved a run's CPU time (42 against 89 s at tt) and moved the model's amplitudes at codes 63 and 126 by under 0.7%.
 
-### Iteration on the TOP amplitude oscillated
-The model first found its TOP amplitude by plain iteration. With the planted predriver fault, whose VDD2 path falls steeply against TOP, the iteration did not settle and the sweep stopped. A bisection on the amplitude that reproduces itself now finds it for every code.
+### Tables against the TOP amplitude
+The tables first ran against the TOP amplitude, so the model had to find the amplitude that its own plates reproduce. Plain iteration did not settle under the planted predriver fault, whose VDD2 path falls steeply, and bisection did. Worse, the upper VDD table rises with TOP at ss_cold only because more cells move to VDD2, and the solve turned that rise into a step of 42 mV from code 63 to code 64, where the staircase bench shows 8.4 mV (sign-off run of commit 9cc37a8, ss_cold, with the model of that commit). The tables now run against the code's share of the array, enabled below code 64 and on VDD2 above it, and the model needs no solve. The same step is now 10.3 mV, and the largest INL at ss_cold fell from 11.9 to 7.2 LSB (model bench in `signoff sim`).
 
 ## Benches and sign-off
 
