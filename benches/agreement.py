@@ -19,11 +19,7 @@ def main():
     log = os.path.join(corner.folder, "ngspice.log")
 
     # model, from its own characterisation
-    paths = characterise.characterise(corner, log)
-    parameters = os.path.join(corner.folder, "parameters.txt")
-    with open(parameters, "w") as handle:
-        handle.write(paths.parameters())
-    predicted = model.sweep(corner.folder, parameters)
+    paths, predicted = model.predict(corner, log)
 
     # whole circuit at the model's trim code
     with simulator.Simulator(log) as session:

@@ -319,9 +319,7 @@ class Characterisation:
         self.cells, self.top_capacitance = array_cells(corner.netlist)
         self.network = load_values()
         self.cycles = 0.0
-        # The library reads no .spiceinit, so the settings that signoff gives its own decks are set here.
-        for setting in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"):
-            session.command(setting)
+        session.use_deck_settings()
 
     def load(self, name, text):
         path = os.path.join(self.corner.folder, name)

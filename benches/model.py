@@ -75,14 +75,20 @@ def path_figures(paths):
     return figures
 
 
-def main():
-    corner = pa.Corner(os.environ)
-    start = simulator.cpu_seconds()
-    paths = characterise.characterise(corner, os.path.join(corner.folder, "ngspice.log"))
+def predict(corner, log):
+    """Characterise the array, write the model's parameters and run the model over every code."""
+    paths = characterise.characterise(corner, log)
     parameters = os.path.join(corner.folder, "parameters.txt")
     with open(parameters, "w") as handle:
         handle.write(paths.parameters())
-    figures = path_figures(paths) + model_figures(sweep(corner.folder, parameters))
+    return paths, sweep(corner.folder, parameters)
+
+
+def main():
+    corner = pa.Corner(os.environ)
+    start = simulator.cpu_seconds()
+    paths, codes = predict(corner, os.path.join(corner.folder, "ngspice.log"))
+    figures = path_figures(paths) + model_figures(codes)
     figures.append(f"cpu_seconds = {simulator.cpu_seconds() - start:.1f}")
     print("\n".join(figures))
 

@@ -200,9 +200,7 @@ class Bench:
         path = os.path.join(corner.folder, "pa.sp")
         with open(path, "w") as handle:
             handle.write(deck(corner))
-        # The library reads no .spiceinit, so the settings that signoff gives its own decks are set here.
-        for setting in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"):
-            session.command(setting)
+        session.use_deck_settings()
         session.load(path)
         session.command("rusage all")
 

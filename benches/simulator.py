@@ -133,6 +133,11 @@ class Simulator:
             raise SimulatorError(f"'{text}' stopped early: " + "; ".join(line for line in lines if PAUSE.search(line)))
         return lines
 
+    def use_deck_settings(self):
+        """The settings that signoff gives its own decks, because the library reads no .spiceinit."""
+        for setting in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"):
+            self.command(setting)
+
     def load(self, deck):
         if not os.path.isfile(deck):
             raise SimulatorError(f"no deck {deck}")

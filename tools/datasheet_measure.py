@@ -8,9 +8,13 @@ import json
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure as bench_measure  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 FULL_CODE = 126
@@ -151,11 +155,10 @@ def endpoint_inl(amplitudes):
     amplitudes = numpy.asarray(amplitudes, dtype=float)
     if amplitudes.shape != (FULL_CODE + 1,):
         raise DatasheetError(f"endpoint INL needs codes 0 to {FULL_CODE}, got {amplitudes.size}")
-    lsb = (amplitudes[-1] - amplitudes[0]) / FULL_CODE
-    if not lsb > 0:
-        raise DatasheetError("full code does not lie above code 0, so the endpoint line has no LSB")
-    line = amplitudes[0] + lsb * numpy.arange(FULL_CODE + 1)
-    return (amplitudes - line) / lsb
+    try:
+        return numpy.array(bench_measure.endpoint_inl(list(amplitudes)))
+    except bench_measure.MeasureError as error:
+        raise DatasheetError(f"endpoint INL: {error}")
 
 
 def worst(values):
