@@ -335,8 +335,12 @@ def procedure_and_scan(bench):
     return procedure.best_code, scan, strobes_spent
 
 
+def best_trim(scan):
+    return max(scan, key=lambda trim: scan[trim].pout)
+
+
 def scan_figures(picked, scan, strobes_spent):
-    best = max(scan, key=lambda trim: scan[trim].pout)
+    best = best_trim(scan)
     figures = [f"p_trim{trim}_dbm = {measure.dbm(run.pout):.3f}" for trim, run in sorted(scan.items())]
     figures.append(f"picked_trim = {picked}")
     figures.append(f"best_trim = {best}")
@@ -345,12 +349,14 @@ def scan_figures(picked, scan, strobes_spent):
     return figures
 
 
-def code_figures(corner, codes, nominal):
-    """Figures of the code runs at the picked trim, all from the same window."""
+def code_figures(corner, codes, nominal, best_full=None):
+    """Figures of the code runs at the picked trim, all from the same window, and at tt full code at the best trim."""
     needed = [FULL_CODE] + INL_CODES + (TYPICAL_CODES if nominal else [])
     missing = [code for code in needed if code not in codes]
     if missing:
         raise measure.MeasureError(f"codes {missing} were not run")
+    if nominal and best_full is None:
+        raise measure.MeasureError("full code at the best trim code was not run")
     full = codes[FULL_CODE]
     figures = [f"pout_dbm = {measure.dbm(full.pout):.3f}",
                f"de_pct = {full.drain_efficiency:.2f}",
@@ -376,6 +382,9 @@ def code_figures(corner, codes, nominal):
     for code in sorted(codes):
         figures.append(f"phase_{code}_deg = {codes[code].phase:.2f}")
     if nominal:
+        figures.append(f"pout_best_dbm = {measure.dbm(best_full.pout):.3f}")
+        figures.append(f"de_best_pct = {best_full.drain_efficiency:.2f}")
+        figures.append(f"ptotal_best_mw = {(best_full.p_vdd + best_full.p_vdd2 + best_full.p_vdrv) * 1e3:.2f}")
         figures.append(f"ampm_deg = {measure.phase_spread([codes[code].phase for code in AMPM_CODES]):.2f}")
 
         # plate-crossing centres under the real load
@@ -402,13 +411,19 @@ def main():
 
         # Codes at the picked trim, each from its own analysis. Seeded runs judge only the trim loss.
         codes = {}
+        best_full = None
         if not corner.seed:
             for code in [FULL_CODE] + INL_CODES + (TYPICAL_CODES if nominal else []):
                 codes[code] = bench.code_run(code, picked)
 
+            # Total power is bounded on every code the procedure may pick, the best one included.
+            if nominal:
+                best = best_trim(scan)
+                best_full = codes[FULL_CODE] if best == picked else bench.code_run(FULL_CODE, best)
+
     figures = scan_figures(picked, scan, strobes_spent)
     if not corner.seed:
-        figures += code_figures(corner, codes, nominal)
+        figures += code_figures(corner, codes, nominal, best_full)
     figures.append(f"carrier_cycles = {bench.cycles:.1f}")
     figures.append(f"analyses = {bench.analyses}")
     figures.append(f"setup_cpu_seconds = {setup_cpu:.1f}")

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed twice before design work. The first round found eleven
 faults, the second four more. A third round, held on the first circuit that
-landed, found seven more. Each row below gives the failing case, its
-severity, what the design does about it and the bench or run that covers it.
+landed, found seven more, and a later pa run an eighth. Each row below gives
+the failing case, its severity, what the design does about it and the bench or
+run that covers it.
 Status gives the covering figure from the sign-off run named in the README,
 with the core simulated from its extracted layout, and what is still open. Open items are also on ``signoff/pending``.
 
@@ -288,3 +289,10 @@ the pa bench at tt on the extracted core unless another run is named.
        8.35 at tt and 9.54 at ff_hot, which leaves 0.6 dB over 5 dBm and
        misses the 6.5 dBm aim by 0.9 dB. The skewed VDD path cost 0.5 dB at
        ss_hot.
+   * - 8
+     - Total power is judged on the picked trim code only, and the best code
+       at tt draws 40.49 mW.
+     - medium
+     - Bound it on the best code too.
+     - pa.ptotal_best_mw, row power_total_best_trim
+     - Open, five predriver attempts in the failure notes.

@@ -179,17 +179,29 @@ class Figures(unittest.TestCase):
         codes[126].phase = 18.0
         codes[89].centres = {"u0": 44e-12, "u14": 34e-12}
         codes[16].centres = {"u0": 58e-12}
-        values = figure_values(pa.code_figures(Corner, codes, nominal=True))
+        values = figure_values(pa.code_figures(Corner, codes, nominal=True, best_full=FakeRun(126, pout=6e-3)))
         self.assertIn("inl_16_lsb", values)
         self.assertAlmostEqual(values["ampm_deg"], 20.0)
         self.assertAlmostEqual(values["plate_shift_ps"], 24.0, places=6)
         self.assertAlmostEqual(values["plate_u14_89_ps"], 34.0)
 
+    def test_typical_corner_gives_power_on_the_best_trim(self):
+        best = FakeRun(126, pout=6e-3)
+        best.p_vdd2 = 10e-3
+        values = figure_values(pa.code_figures(Corner, self.codes(True), nominal=True, best_full=best))
+        self.assertAlmostEqual(values["ptotal_mw"], 30.0, places=2)
+        self.assertAlmostEqual(values["ptotal_best_mw"], 31.0, places=2)
+        self.assertAlmostEqual(values["de_best_pct"], 60.0, places=2)
+
+    def test_typical_corner_without_the_best_trim_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            pa.code_figures(Corner, self.codes(True), nominal=True)
+
     def test_missing_code_fails(self):
         codes = self.codes(True)
         del codes[16]
         with self.assertRaises(measure.MeasureError):
-            pa.code_figures(Corner, codes, nominal=True)
+            pa.code_figures(Corner, codes, nominal=True, best_full=FakeRun(126))
 
     def test_trim_loss_from_the_scan(self):
         scan = {trim: FakeRun(126, pout=power) for trim, power in enumerate([4e-3, 5e-3, 4.5e-3])}
