@@ -18,7 +18,7 @@ The series inductor (6.1 nH) and the L-match's shunt capacitor Cm on the 50 ohm 
 
 ## Results
 
-The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with mismatch samples where the row asks, three for the trim loss and eight for the model's INL). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from `signoff run signoff/lynsa.toml` on a clean clone of commit 2567efe on 2026-12-21, which ended in SIGNOFF OPEN because every row that fails is on signoff/pending. Its transistor figures equal those of continuous integration on commit adee83a, whose circuit it shares. The model's figures come from the model, whose parameters the model bench takes from the array on transistors at the same corner. The datasheet (doc/datasheet.md) gives every row at every corner, with plots.
+The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with mismatch samples where the row asks, three for the trim loss and eight for the model's INL). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from `signoff run signoff/lynsa.toml` on a clean clone of commit c91df9b on 2026-12-21, which ended in SIGNOFF OPEN because every row that fails is on signoff/pending. Its transistor figures equal those of continuous integration on commit adee83a, whose circuit it shares, apart from total power on the best trim code, which that run did not measure. The model's figures come from the model, whose parameters the model bench takes from the array on transistors at the same corner. The datasheet (doc/datasheet.md) gives every row at every corner, with plots.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
@@ -30,6 +30,7 @@ The table gives the worst figure over the corners that each row covers (tt, ss_c
 | Trim loss (trim_loss) | at most 1 dB | 0.056 dB | ff_hot | schematic, extracted core | met |
 | Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.020 dB | tt | schematic, extracted core | met |
 | Total power at full code (power_total) | at most 40 mW | 39.6 mW | tt | schematic, extracted core | met |
+| Total power at full code on the best trim code (power_total_best_trim) | at most 40 mW | 40.5 mW | tt | schematic, extracted core | missed |
 | Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 2 | ss_cold, ss_hot | schematic, extracted core | missed at ss_cold (2) and ss_hot (2) |
 | Envelope order errors (chip_function) | 0 | 0 | tt | schematic, extracted core | met |
 | Amplitude INL over all codes with Cu mismatch (model_inl) | at most 1 LSB | 7.34 LSB | ss_cold | model, eight samples a corner | missed at every corner |
@@ -44,7 +45,7 @@ The table gives the worst figure over the corners that each row covers (tt, ss_c
 
 The model puts every code between the transistor points. Its INL peaks near code 95 at every corner, at 5.2 LSB at tt, 7.3 at ss_cold, 4.5 at ss_hot and 1.6 at ff_hot (trim code 3), and eight Cu mismatch samples move it by 0.02 LSB at most, so the output stage's own nonlinearity sets it, as it sets the transistor INL below.
 
-At tt the full code gives 8.35 dBm at 50.2% drain efficiency, and 9.54 dBm at 44.8% at ff_hot. The array is not yet linear. Its largest amplitude INL against the line through full code is 2.3 LSB at tt, 5.2 LSB at ss_cold, 6.1 LSB at ss_hot and 1.3 LSB at ff_hot (pa bench, codes 16 to 89), and a VDD2 cell delivers 9 to 12% less than twice a VDD cell at the slow corners. The predriver's VDD path is skewed so that the VDD plate's edges meet the VDD2 plate's within 3 ps at every corner (edges bench), which took the slow corners' INL from 15 and 9 LSB and AM-PM at tt from 38 degrees, at five points of drain efficiency (doc/failures.md, skewed VDD path). The project's own rows for the design review's findings and the block benches are met except those on the pending list.
+At tt the full code gives 8.35 dBm at 50.2% drain efficiency, and 9.54 dBm at 44.8% at ff_hot. The tester's procedure picks trim code 1 at tt, where the macro draws 39.55 mW in all. The best code is 2, 0.02 dB higher, where it draws 40.49 mW, over the specification's 40 mW, so the project's row for the best code is open on the pending list. The driver rail alone takes 25.9 mW. The array is not yet linear. Its largest amplitude INL against the line through full code is 2.3 LSB at tt, 5.2 LSB at ss_cold, 6.1 LSB at ss_hot and 1.3 LSB at ff_hot (pa bench, codes 16 to 89), and a VDD2 cell delivers 9 to 12% less than twice a VDD cell at the slow corners. The predriver's VDD path is skewed so that the VDD plate's edges meet the VDD2 plate's within 3 ps at every corner (edges bench), which took the slow corners' INL from 15 and 9 LSB and AM-PM at tt from 38 degrees, at five points of drain efficiency (doc/failures.md, skewed VDD path). The project's own rows for the design review's findings and the block benches are met except those on the pending list.
 
 Open rows and their reasons are listed in signoff/pending.
 
@@ -102,7 +103,7 @@ Items not met yet, and parts not built yet, are listed in signoff/pending with t
 
 ## Simulation cost
 
-The pa bench loads the whole macro once a run into the ngspice library and changes the trim code, the envelope code and the tester's ladder between analyses. A run spends about 15 CPU seconds on set-up, then 6.3 to 7.0 CPU seconds a carrier cycle with KLU on an idle machine, and holds 1.8 GB. The nominal run at each corner takes the eight trim runs and the code runs (122 to 137 carrier cycles), and the three seeded runs at tt, which judge only the trim loss, take the trim runs alone (85 to 95 cycles). Every deck of the whole macro and the edges and drvenergy decks use KLU, which halved the staircase's time at tt (1,117 against 2,325 CPU seconds, same step amplitudes).
+The pa bench loads the whole macro once a run into the ngspice library and changes the trim code, the envelope code and the tester's ladder between analyses. A run spends about 15 CPU seconds on set-up, then 6.3 to 7.0 CPU seconds a carrier cycle with KLU on an idle machine, and holds 1.8 GB. The nominal run at each corner takes the eight trim runs and the code runs (120 to 136 carrier cycles in the sign-off run of c91df9b, and 147 at tt, which also runs full code on the best trim code), and the three seeded runs at tt, which judge only the trim loss, take the trim runs alone (85 to 95 cycles). Every deck of the whole macro and the edges and drvenergy decks use KLU, which halved the staircase's time at tt (1,117 against 2,325 CPU seconds, same step amplitudes).
 
 The model bench runs the array with three predrivers that stand for groups of units, 38 carrier cycles at about 40 CPU seconds a run, at each of the four corners with eight Cu mismatch samples. The agreement bench runs the same characterisation and the whole macro at codes 126 and 63, about 3 CPU-minutes a corner.
 
