@@ -69,21 +69,21 @@ At ss_cold the path from the clock to the plates approaches a carrier period, so
 A unit's first pulse after the simulation starts reaches only 87% of VDD2 at ss_cold and 71% at ss_hot, because the flip-flops start from the operating point. Later pulses after EN rises do not show it. The modechange bench therefore makes its first change after five carrier cycles and counts runts from 1.7 ns.
 
 ### Total power on the best trim code
-At tt the procedure picks trim code 1, but the best code is 2, and there the macro draws 40.49 mW at full code against the specification's 40 mW (pa bench, extracted core). The bench measured power only on the picked code, so the miss stayed hidden until it printed full code on the best code as well. Trim 1 gives 39.55 mW and trim 3 41.23 mW. VDRV takes 25.9 mW on every code, and VDD2 rises from 13.6 to 14.6 mW between trims 1 and 2 (scratch copy of the pa bench's code runs, the same figures to 0.01 mW).
+At tt the procedure picks trim code 1, but the best code is 2, and there the macro draws 40.49 mW at full code against the specification's 40 mW (pa bench, extracted core). The bench measured power only on the picked code, so the miss stayed hidden until it printed full code on the best code as well. Trim 1 gives 39.55 mW and trim 3 41.23 mW. VDRV takes 25.9 mW on every trim code, and VDD2 rises from 13.6 to 14.6 mW between trims 1 and 2 (scratch copy of the pa bench's code runs, the same figures to 0.01 mW).
 
-A scratch copy of the drvenergy deck at tt with every stage of U0's predriver on its own ammeter shows where the driver charge goes. Of 292 fC a cycle, the GP stage takes 106, GN 60, run 35, high_drive 34, clock_bar 29 and run_bar 23, and the tree 0.74 pF in all (251 fC a cycle into its trunk and 63 fC into each unit's CK). Charge through a pull-up while its node falls, or through a pull-down while it rises, is under 1.5 fC at every stage, so there is no crowbar current worth cutting and the power is node capacitance. In VDD2 mode the request stack of GV still switches two 7.5 um gates, run's and GP's, and GN turns off 30 ps after the VDD2 pull-up turns on, which costs VDD2 a crowbar current through the ground switch.
+A scratch copy of the drvenergy deck at tt with every stage of U0's predriver on its own ammeter shows where the driver charge goes. Of 292 fC a cycle, the GP stage takes 106, GN 60, run 35, high_drive 34, clock_bar 29 and run_bar 23, and the tree 0.74 pF in all (251 fC a cycle into its trunk and 63 fC into each unit's CK). Charge through a pull-up while its node falls, or through a pull-down while it rises, is under 1.5 fC a cycle at every predriver stage and 14 fC in the tree's trunk, so there is no crowbar current worth cutting and the power is node capacitance. In VDD2 mode the request stack of GV still switches two 7.5 um gates, run's and GP's, and GN turns off 30 ps after the VDD2 pull-up turns on, which costs VDD2 a crowbar current through the ground switch.
 
 Five changes to the predriver were tried, each with the edges deck at all four corners (scratch copies with the signoff start-up file) and the drvenergy deck at tt. None was kept.
 
 | Change | Saving at tt | What broke |
 |---|---|---|
-| Request stack reordered to run, GP, mid_clock from the output, so that run's and GP's gates see a floating source in VDD2 mode | VDRV 0.74 mW, total 40.02 mW on trim 2 (scratch pa code runs) | offsets 5.7, 7.1, 6.8 and 9.3 ps at tt, ss_cold, ss_hot and ff_hot, INL at code 89 from 2.26 to 3.44 LSB, phase spread from 26.7 to 32.7 degrees. With run's inverter (1.65 and 0.6 um) and GP's driver (7.3 and 4.2 um) narrowed to restore the edges, GN was a runt at ss_cold and the VDD duty was 66.7% at ss_hot |
+| Request stack reordered to run, GP, mid_clock from the output, so that run's and GP's gates see a floating source in VDD2 mode | VDRV 0.74 mW, total 40.02 mW on trim 2 (scratch pa code runs) | offsets 5.7, 7.1, 6.8 and 9.3 ps at tt, ss_cold, ss_hot and ff_hot, INL at code 89 from 2.26 to 3.44 LSB, phase spread from 26.7 to 32.7 degrees. With run's inverter (1.65 and 0.6 um) and GP's driver (7.3 and 4.2 um) narrowed to restore the edges, the VDD plate never crossed half of VDD at ss_cold and the VDD duty was 66.7% at ss_hot |
 | GP's device at the top of the stack, run's at the bottom | VDRV 0.51 mW, VDD2 0.13 mW more | offsets 7.2 and 7.3 ps at ss_cold and ss_hot, 8.0 and 8.7 ps at ss_cold with GP's driver narrowed to 7.3/4.2 and 6.9/4.0 um |
-| A second pull-up for run in VDD2 mode only, two 2 um pfets gated by run_bar and high_blocked | VDD2 0.90 mW, VDRV 0.63 mW more | the two fight run's pull-down, so the slow corners lost the VDD2 plate's edge, and the offset at ff_hot was 8.3 ps. 4 um pfets failed the same way |
-| GN's pull-up split, 3.5 um always and 2 um behind a switch that is on in VDD mode only | VDD2 0.33 mW, VDRV 0.05 mW | the VDD2 plate falls only when GN turns on, so its duty grew to 63% at ss_cold, offsets 8.1 to 9.5 ps at the other corners |
+| A second pull-up for run in VDD2 mode only, two 2 um pfets gated by run_bar and high_blocked | VDD2 0.90 mW, VDRV 0.63 mW more | the VDD2 plate never crossed half of VDD2 at ss_cold and ss_hot, and the offset at ff_hot was 8.3 ps. 4 um pfets failed the same way at the slow corners |
+| GN's pull-up split, 3.5 um always and 2 um behind a switch that is on in VDD mode only | VDD2 0.33 mW, VDRV 0.05 mW | the VDD2 plate falls only when GN turns on, so its duty grew to 63% at ss_cold, with offsets of 8.1 to 9.5 ps at ss_cold, ss_hot and ff_hot |
 | A second pull-down for GN in VDD2 mode only, two 2 um nfets gated by run and high_held | VDD2 0.15 mW, VDRV 0.42 mW more | VDD duty 55.6% and offset 5.8 ps at ss_cold |
 
-Every saving in the predriver comes from less capacitance on run or GP or a different GN threshold, and each of them moves the ground switch's timing, which run's slow fall sets within about 10% of a runt at ss_cold (Ground switch gate a runt at ss_cold). The row stays open until a predriver can be timed without that slow edge.
+Each of these savings changes the load or the threshold around run, GN or GV's request, and the plate edges follow them by more than the few picoseconds that the offset and duty rows leave. Run's slow fall sets when GN turns on, and a run nfet 14% narrower already gives a runt at ss_cold (Ground switch gate a runt at ss_cold). The row stays open until a predriver can be timed without that slow edge.
 
 ## Whole macro
 
