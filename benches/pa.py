@@ -299,6 +299,10 @@ class Run:
         self.phase = math.degrees(math.atan2((output / clock).imag, (output / clock).real))
 
     @property
+    def p_total(self):
+        return self.p_vdd + self.p_vdd2 + self.p_vdrv
+
+    @property
     def drain_efficiency(self):
         supply = self.p_vdd + self.p_vdd2
         if not supply > 0:
@@ -360,7 +364,7 @@ def code_figures(corner, codes, nominal, best_full=None):
     full = codes[FULL_CODE]
     figures = [f"pout_dbm = {measure.dbm(full.pout):.3f}",
                f"de_pct = {full.drain_efficiency:.2f}",
-               f"ptotal_mw = {(full.p_vdd + full.p_vdd2 + full.p_vdrv) * 1e3:.2f}",
+               f"ptotal_mw = {full.p_total * 1e3:.2f}",
                f"pvdrv_mw = {full.p_vdrv * 1e3:.2f}"]
 
     # back-off efficiency
@@ -384,7 +388,7 @@ def code_figures(corner, codes, nominal, best_full=None):
     if nominal:
         figures.append(f"pout_best_dbm = {measure.dbm(best_full.pout):.3f}")
         figures.append(f"de_best_pct = {best_full.drain_efficiency:.2f}")
-        figures.append(f"ptotal_best_mw = {(best_full.p_vdd + best_full.p_vdd2 + best_full.p_vdrv) * 1e3:.2f}")
+        figures.append(f"ptotal_best_mw = {best_full.p_total * 1e3:.2f}")
         figures.append(f"ampm_deg = {measure.phase_spread([codes[code].phase for code in AMPM_CODES]):.2f}")
 
         # plate-crossing centres under the real load

@@ -130,6 +130,10 @@ class FakeRun:
         self.drain_efficiency = 100 * pout / 10e-3
         self.centres = centres or {}
 
+    @property
+    def p_total(self):
+        return self.p_vdd + self.p_vdd2 + self.p_vdrv
+
     def plate_centres(self):
         return self.centres
 
