@@ -24,8 +24,8 @@ The table gives the worst figure over the corners that each row covers (tt, ss_c
 |---|---|---|---|---|---|
 | Full-code output power (pout_full) | at least 5 dBm | 5.59 dBm | ss_hot | schematic, extracted core | met |
 | Full-code drain efficiency (de_full) | at least 22% | 44.8% | ff_hot | schematic, extracted core | met |
-| Efficiency ratio at 3 dB back-off (de_ratio_3db) | at least 0.7 | 0.845 | ss_hot | schematic, extracted core | met |
-| Efficiency ratio at 6 dB back-off (de_ratio_6db) | at least 0.7 | 1.055 | ss_hot | schematic, extracted core | met |
+| Efficiency ratio at code 89, 2.8 to 3.05 dB below full code (de_ratio_3db) | at least 0.7 | 0.845 | ss_hot | schematic, extracted core | met |
+| Efficiency ratio at code 63, 6.2 to 6.9 dB below full code (de_ratio_6db) | at least 0.7 | 1.055 | ss_hot | schematic, extracted core | met |
 | AM-PM from 1/8 scale to full scale (ampm) | at most 10 deg | 26.7 deg | tt | schematic, extracted core | missed |
 | Trim loss (trim_loss) | at most 1 dB | 0.056 dB | ff_hot | schematic, extracted core | met |
 | Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.020 dB | tt | schematic, extracted core | met |
@@ -41,7 +41,7 @@ The table gives the worst figure over the corners that each row covers (tt, ss_c
 | Decoder flow: routing and antenna violations | 0 | 0 | | OpenROAD flow on sky130hd | met |
 | Decoder flow: worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.1200 and 0.1195 ns | | routed decoder with its parasitics | met |
 | Stretch: full-code power 10 dBm | at least 10 dBm | 5.59 dBm | ss_hot | schematic, extracted core | missed |
-| Stretch: efficiency ratios 0.85 | at least 0.85 | 0.845 and 1.055 | ss_hot | schematic, extracted core | 3 dB ratio missed |
+| Stretch: efficiency ratios 0.85 at codes 89 and 63 | at least 0.85 | 0.845 and 1.055 | ss_hot | schematic, extracted core | code 89 ratio missed |
 
 The model puts every code between the transistor points. Its INL peaks near code 95 at every corner, at 5.2 LSB at tt, 7.3 at ss_cold, 4.5 at ss_hot and 1.6 at ff_hot (trim code 3), and eight Cu mismatch samples move it by 0.02 LSB at most, so the output stage's own nonlinearity sets it, as it sets the transistor INL below.
 
@@ -70,7 +70,7 @@ Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U
 | Port | Direction | Description |
 |---|---|---|
 | CODE[6:0], CLKC, RSTN | in | Envelope code, code clock (up to 300 MHz), active-low synchronous reset |
-| CKIN | in | Phase clock, 2.4 GHz, 1.8 V CMOS |
+| CKIN | in | Phase clock, 2.4 GHz, 1.8 V CMOS, measured at 50% duty with 25 ps edges from 50 ohm |
 | TRIM[2:0] | in | Tuning bank code |
 | PDRST, CMPCK | in | Detector reset and comparator strobe, from the tester |
 | THR | in, analog | Comparator threshold from the tester |
@@ -79,6 +79,8 @@ Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U
 | TUNE | in, RF | Tuning bank, to the L-match's shunt node |
 | RFSNS | in, RF | Sense tap of the 50 ohm node |
 | VDD, VDD2, VDRV, VSS | supply | 0.9 V, 1.8 V, 1.8 V for drivers and clock, ground |
+
+The output at the slow corners depends steeply on CKIN's duty. At ss_hot a duty of 49% fails the full-code output power row.
 
 ## Building and testing
 

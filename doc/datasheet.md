@@ -4,7 +4,7 @@
 
 Lynsa is a 7-bit class-G switched-capacitor power amplifier macro on SKY130 for the 2.4 GHz radio of a wearable health monitor. An array of 63 unit capacitors of 15 fF drives the output node TOP, which reaches the 50 ohm load through a 6.1 nH series inductor and an L-match outside the macro. Each unit's bottom plate switches at the carrier between ground and either VDD (0.9 V) or VDD2 (1.8 V), so the 63 units give 127 amplitude levels, codes 0 to 126.
 
-The envelope decoder uses the improved class-G sequence. Codes up to 63 enable that many unit capacitors on VDD and leave the others idle on ground. Above code 63 every cell switches, and the decoder moves a weight of CODE minus 63 unit capacitors from VDD to VDD2. In the top 6 dB of the envelope no cell is idle, so the array never divides its voltage against idle plates, and the charge lost each cycle is only the step between the two supplies on the cells that differ. Drain efficiency therefore peaks at full code and again at code 63, 6 dB lower, and stays close to both in between. At the typical corner it is 50.2% at full code, 47.6% at code 89 and 55.3% at code 63 (pa bench in the sign-off run of the tables below, schematic blocks with the extracted core).
+The envelope decoder uses the improved class-G sequence. Codes up to 63 enable that many unit capacitors on VDD and leave the others idle on ground. Above code 63 every cell switches, and the decoder moves a weight of CODE minus 63 unit capacitors from VDD to VDD2. In the top 6 dB of the envelope no cell is idle, so the array never divides its voltage against idle plates, and the charge lost each cycle is only the step between the two supplies on the cells that differ. Drain efficiency therefore peaks at full code and again at code 63, and stays close to both in between. At the typical corner it is 50.2% at full code, 47.6% at code 89 and 55.3% at code 63 (pa bench in the sign-off run of the tables below, schematic blocks with the extracted core). The specification's efficiency ratios at 3 dB and 6 dB back-off are taken at codes 89 and 63, whose output lies 2.8 to 3.05 dB and 6.2 to 6.9 dB below full code over the four corners of that run, so neither is an exact back-off.
 
 ```
  CODE[6:0] --> lynsa_decoder --EN[16:0], HI[16:0]--+
@@ -25,7 +25,7 @@ The decoder registers CODE on CLKC and drives the unit bits EN and HI straight f
 | Port | Direction | Description |
 |---|---|---|
 | CODE[6:0], CLKC, RSTN | in | Envelope code, code clock (up to 300 MHz), active-low synchronous reset |
-| CKIN | in | Phase clock, 2.4 GHz, 1.8 V CMOS |
+| CKIN | in | Phase clock, 2.4 GHz, 1.8 V CMOS, measured at 50% duty with 25 ps edges from 50 ohm |
 | TRIM[2:0] | in | Tuning bank code |
 | PDRST, CMPCK | in | Detector reset and comparator strobe, from the tester |
 | THR | in, analog | Comparator threshold from the tester |
@@ -44,10 +44,12 @@ The decoder registers CODE on CLKC and drives the unit bits EN and HI straight f
 | VDRV | 1.8 V, taken to move with VDD2 |
 | Temperature | 0 to 70 C, with corners at 0, 27 and 70 C |
 | Process | tt, ss with high resistors and capacitors, ff with low ones |
-| Carrier | 2.4 GHz on CKIN, 1.8 V CMOS |
+| Carrier | 2.4 GHz on CKIN, 1.8 V CMOS, 50% duty with 25 ps edges from a 50 ohm source (100 ohm on the edges, mode-change and driver-energy decks) |
 | Code clock | up to 300 MHz on CLKC |
 | Load | 50 ohm through a 6.1 nH series inductor and an L-match, a lumped model with a Q of 15 |
 | Trim | TRIM 0 to 7, picked at test with the detector and comparator |
+
+Every transistor figure below was measured with that carrier. The output at the slow corners depends steeply on its duty, and at ss_hot a duty of 49% fails the full-code output power row, while a longer high time raises the output there.
 
 The corners are tt (0.9 V, 27 C), ss_cold (0.855 V, 0 C), ss_hot (0.8636 V, 70 C) and ff_hot (0.9356 V, 70 C), with VDD2 and VDRV at 1.8, 1.71, 1.71 and 1.89 V.
 
@@ -55,7 +57,7 @@ The corners are tt (0.9 V, 27 C), ss_cold (0.855 V, 0 C), ss_hot (0.8636 V, 70 C
 
 The tables come from `signoff run signoff/lynsa.toml` on a clean clone of commit c91df9b, which ended on 2026-12-21 at 11:24 UTC in SIGNOFF OPEN because every row that misses stands on signoff/pending. Its transistor figures equal those of continuous integration on commit adee83a, whose circuit it shares, apart from total power on the best trim code, which that run did not measure. Each corner's cell holds that corner's figure, or the worst of its mismatch samples, in the limit's unit, and a figure in bold misses its limit. Rows that miss stand on signoff/pending with their measured figure and reason. "Schematic, extracted core" means every block from its schematic and the core from its extracted layout, "extracted core" the core alone, "model" the real-number model with its parameters from the array on transistors at the same corner, "logic" the decoder in Icarus and Yosys, and "flow" the decoder placed and routed by the stock OpenROAD flow. The model and the agreement bench run at trim code 3, the middle of the bank, and the pa bench at the code that the tester's procedure picks.
 
-The tables were generated by tools/datasheet_table.py from that run's values.csv.
+The tables were generated by tools/datasheet_table.py from that run's values.csv. Their row names are the specification's, which puts the two efficiency ratios at 3 dB and 6 dB back-off. The pa bench takes those ratios and their stretch goals at codes 89 and 63, which lie 2.8 to 3.05 dB and 6.2 to 6.9 dB below full code over the four corners.
 
 ### Specification rows
 
@@ -132,7 +134,7 @@ The model's output power at every code and corner, with the pa bench's transisto
 
 ![Drain efficiency against back-off](datasheet/efficiency_backoff.png)
 
-Codes 89 and 63 lie 2.8 to 3.05 dB and 6.2 to 6.9 dB below full code, and drain efficiency at code 63 is higher than at full code at every corner. The dip at code 89, down to 40.1% at ss_hot, comes from the mix of supplies there. 26 units run on VDD2 and 37 on VDD, close to the even mix at which the charge traded between the two supplies each cycle is largest (pa bench, schematic blocks with the extracted core).
+Drain efficiency at code 63 is higher than at full code at every corner. The dip at code 89, down to 40.1% at ss_hot, comes from the mix of supplies there. 26 units run on VDD2 and 37 on VDD, close to the even mix at which the charge traded between the two supplies each cycle is largest (pa bench, schematic blocks with the extracted core).
 
 ### AM-AM and AM-PM
 
