@@ -80,7 +80,7 @@ Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U
 | RFSNS | in, RF | Sense tap of the 50 ohm node |
 | VDD, VDD2, VDRV, VSS | supply | 0.9 V, 1.8 V, 1.8 V for drivers and clock, ground |
 
-The output at the slow corners depends steeply on CKIN's duty. At ss_hot a duty of 49% fails the full-code output power row.
+At ss_hot the full-code output depends steeply on CKIN's duty, and a duty of 49% fails the full-code output power row there.
 
 ## Building and testing
 

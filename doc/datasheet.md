@@ -49,7 +49,7 @@ The decoder registers CODE on CLKC and drives the unit bits EN and HI straight f
 | Load | 50 ohm through a 6.1 nH series inductor and an L-match, a lumped model with a Q of 15 |
 | Trim | TRIM 0 to 7, picked at test with the detector and comparator |
 
-Every transistor figure below was measured with that carrier. The output at the slow corners depends steeply on its duty, and at ss_hot a duty of 49% fails the full-code output power row, while a longer high time raises the output there.
+Every transistor figure below was measured with that carrier. At ss_hot the full-code output depends steeply on its duty. A duty of 49% fails the full-code output power row there, while a longer high time raises the output.
 
 The corners are tt (0.9 V, 27 C), ss_cold (0.855 V, 0 C), ss_hot (0.8636 V, 70 C) and ff_hot (0.9356 V, 70 C), with VDD2 and VDRV at 1.8, 1.71, 1.71 and 1.89 V.
 

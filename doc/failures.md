@@ -94,7 +94,7 @@ The leaner predriver has 78 transistors where the first had 62, and the whole ci
 With the first predriver the macro showed 13.7 degrees of phase spread from code 16 to code 126 at tt (full sign-off run), against 10, and 18.8 degrees with the leaner predriver of the second stop. Doubling the GN driver, the GV driver or the VDD pull-ups each left the VDD-mode codes alone spread by 11 to 13 degrees (scratch). The cause was then not found; the next entries find it.
 
 ### Full-code power against the phase clock's duty
-Every bench drives CKIN with exactly 50% duty and 25 ps edges, and the documents did not say so. At the slow corners the full-code output depends steeply on that duty. A scratch copy of the pa bench's full-code run at ss_hot on trim code 0, with the cells of the sign-off run of c91df9b and only the source's high time changed, gave these figures.
+Every bench drives CKIN with exactly 50% duty and 25 ps edges, and the documents did not say so. At ss_hot the full-code output depends steeply on that duty. A scratch copy of the pa bench's full-code run at ss_hot on trim code 0, with the cells of the sign-off run of c91df9b and only the source's high time changed, gave these figures.
 
 | CKIN duty | Pout (dBm) | Drain efficiency (%) |
 |---|---|---|
@@ -104,7 +104,7 @@ Every bench drives CKIN with exactly 50% duty and 25 ps edges, and the documents
 | 51% | 6.28 | 51.2 |
 | 52% | 6.72 | 54.3 |
 
-A clock 1% short of half a period fails the specification's 5 dBm, and a longer high time raises the output. We have not traced the cause, and no bench row bounds the duty. The README and the datasheet now name the measurement clock and say that 49% fails at ss_hot.
+At ss_hot a clock 1% short of half a period fails the specification's 5 dBm, and a longer high time raises the output. We have not traced the cause, and no bench row bounds the duty. The README and the datasheet now name the measurement clock and say that 49% fails at ss_hot.
 
 ## Linearity of the output stage
 
