@@ -12,7 +12,7 @@ C {devices/iopin.sym} 0 -40 0 0 {name=p5 lab=VDRV}
 C {devices/iopin.sym} 0 0 0 0 {name=p6 lab=VSS}
 T {The tap rests at the replica's gate voltage, so the diode conducts only near the positive peak.} 0 -350 0 0 0.25 0.25 {}
 T {Every charge that the diode puts on PKO comes out of CT, and RTAP returns it between peaks.} 0 -330 0 0 0.25 0.25 {}
-T {PKO rises 0.31 to 0.42 V per volt of RFSNS amplitude above a fixed offset, and settles within 3 mV 2.2 ns after reset at tt.} 0 -310 0 0 0.25 0.25 {}
+T {PKO rises 0.34 to 0.42 V per volt of RFSNS amplitude above a fixed offset, and settles within 3 mV 2.1 ns after reset at tt.} 0 -310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=CT model=cap_mim_m3_1 W=4.9 L=4.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l1 lab=TAP}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l2 lab=RFSNS}
@@ -21,13 +21,15 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 -100 0 0 {name=RTAP L=2.5 model=res_hi
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l5 lab=BIAS}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l6 lab=TAP}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l7 lab=VSS}
-T {3.5 kohm. At 3 kohm more of the tap's swing reaches the replica and the slope falls under 0.3 at ff_hot.} 460 -140 0 0 0.25 0.25 {}
-T {At 4 kohm the tap recovers too slowly after each charge and PKO is 3.3 mV short at ss_hot.} 460 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -300 0 0 {name=RREF L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {3.5 kohm. With the first 11 kohm bias, at 3 kohm more of the tap's swing reached the replica and the slope fell under 0.3 at ff_hot.} 460 -140 0 0 0.25 0.25 {}
+T {At 4 kohm the tap recovered too slowly after each charge and PKO was 3.3 mV short at ss_hot.} 460 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -300 0 0 {name=RREF L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l8 lab=VDD}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l9 lab=BIAS}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=VSS}
-T {11 kohm, 26 uA at tt and 35 uA at ff_hot, all of the detector's VDD draw.} 660 -340 0 0 0.25 0.25 {}
+T {5.9 kohm, 42 uA at tt and 56 uA at ff_hot, all of the detector's VDD draw. The replica's larger gm keeps more RF off the bias,} 660 -340 0 0 0.25 0.25 {}
+T {so the bias falls less with the envelope and the tap rests 25 to 50 mV higher. At 11 kohm the slope was 0.284} 660 -320 0 0 0.25 0.25 {}
+T {with ss devices and low passives, and the tap fell to -0.305 V with ff devices at 0 C and high passives.} 660 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=MR L=0.15 W=4.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l11 lab=BIAS}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l12 lab=BIAS}
@@ -36,10 +38,11 @@ C {devices/lab_pin.sym} 620 -150 0 0 {name=l14 lab=VSS}
 T {Replica at a standard threshold, so the tap rests near the diode's threshold at every corner.} 660 -190 0 0 0.25 0.25 {}
 T {It rectifies the RF that reaches it through RTAP, and the bias falls with the envelope, by up to 100 mV.} 660 -170 0 0 0.25 0.25 {}
 T {That fall follows the envelope within a cycle and shortens PKO's last approach. A linear bias settled 0.6 ns later.} 660 -150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=CB model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=CB model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -180 0 0 {name=l15 lab=BIAS}
 C {devices/lab_pin.sym} 800 -120 0 0 {name=l16 lab=VSS}
-T {43 fF. With 53 fF PKO is 3.2 mV short at ss_hot, with 34 fF it misses at ff_hot.} 860 -110 0 0 0.25 0.25 {}
+T {27 fF. The faster bias takes back the settling that the stronger replica costs. At 34 fF PKO is 2.6 mV short at ss_hot} 860 -110 0 0 0.25 0.25 {}
+T {against 2.3 mV now, and at 23 fF the tap falls to -0.291 V with ff devices at 0 C and high passives.} 860 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MD L=0.15 W=1.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l17 lab=TAP}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l18 lab=TAP}
@@ -56,7 +59,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1000 150 0 0 {name=RBL L=70 model=res_high
 C {devices/lab_pin.sym} 1000 120 0 0 {name=l23 lab=PKO}
 C {devices/lab_pin.sym} 1000 180 0 0 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 980 150 0 0 {name=l25 lab=VSS}
-T {71 kohm, 4 to 7 uA. The ripple of 115 to 180 mV that it gives is what lets the diode follow the envelope.} 1060 160 0 0 0.25 0.25 {}
+T {71 kohm, 4 to 7 uA. The ripple of 120 to 200 mV that it gives is what lets the diode follow the envelope.} 1060 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=MRST L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l26 lab=PKO}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l27 lab=PDRST}

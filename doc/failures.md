@@ -42,6 +42,26 @@ The comparator takes PKO through a pfet source follower into the StrongARM. Each
 ### Ladder floor above the detector at ss_cold
 The tester's ladder began at 0.36 V, tuned on tt, where PKO at full code is about 0.44 V. At ss_cold PKO is only about 0.33 V, every strobe read low and the procedure had no code to pick (full sign-off run). A 10 mV ladder from 0.28 V to the 0.47 V of ff_hot needs more strobes than the pa bench's cycle budget holds. The first code's ladder now rises in 20 mV steps from 0.28 V, and later codes step 10 mV from the best level, so the picked code stays within one 10 mV step of the best.
 
+### Detector slope and tap level at the crossed corners
+The detector met its rows at the specification's four corners but missed at two crossings of its ranges. With ss devices at 0 C, VDD 0.855 V and low resistors and capacitors the slope was 0.284 against at least 0.3. With ff devices at 0 C, VDD 0.945 V and high passives the tap fell to -0.305 V against at least -0.3 V. Both came from the replica bias. Fed through 11 kohm, the replica had little gm, so much of the tap's RF reached the bias node. The bias rectified it and fell by about 75 mV between 0.6 and 1.0 V at RFSNS at ff_hot and at the low-passives crossing, which came straight off PKO's rise, and the tap rested low.
+
+RREF is now 5.9 kohm instead of 11 kohm. The replica draws 42 uA at tt instead of 26 uA, the tap rests 25 to 50 mV higher, and at those two corners the bias falls about 10 mV less over the same amplitudes. The stronger replica alone lengthened PKO's approach after reset, so CB is now 27 fF instead of 43 fF and the bias follows the envelope sooner. The tap capacitor CT is unchanged. The figures below are schematic runs of the pkdet bench, at the specification's four corners with the sign-off configuration and at the six crossings with the configuration of the crossed-corner record. Each cell gives the figure before and after the change.
+
+| Corner | Slope | Lowest tap (V) | Settling (ns) | Error at the first strobe (mV) |
+|---|---|---|---|---|
+| tt | 0.364 to 0.384 | -0.262 to -0.244 | 1.97 to 2.11 | 0.72 to 1.22 |
+| ss_cold | 0.412 to 0.418 | -0.265 to -0.253 | 2.19 to 2.28 | 1.58 to 1.96 |
+| ss_hot | 0.415 to 0.421 | -0.289 to -0.271 | 2.36 to 2.38 | 2.22 to 2.31 |
+| ff_hot | 0.310 to 0.343 | -0.253 to -0.230 | 1.81 to 2.00 | 0.45 to 1.11 |
+| ss_cold_supply_high | 0.414 to 0.423 | -0.242 to -0.223 | 2.24 to 2.30 | 1.56 to 1.82 |
+| ss_cold_passives_low | 0.284 to 0.318 | -0.185 to -0.179 | 1.82 to 1.99 | 1.03 to 2.31 |
+| ff_hot_supply_low | 0.308 to 0.339 | -0.272 to -0.257 | 1.83 to 1.99 | 0.60 to 1.39 |
+| ff_cold_supply_high | 0.303 to 0.337 | -0.228 to -0.209 | 1.79 to 2.00 | 0.40 to 1.21 |
+| ff_cold_supply_low | 0.301 to 0.333 | -0.250 to -0.238 | 1.81 to 1.99 | 0.57 to 1.57 |
+| ff_cold_passives_high | 0.442 to 0.450 | -0.305 to -0.284 | 2.34 to 2.31 | 1.87 to 1.69 |
+
+PKO now sits 19 to 55 mV higher than before. The pkdet bench's VDD draw per detector rose from 26 to 42 uA at tt and from 35 to 56 uA at ff_hot, and the powerup bench's VDD current with the driver rail absent rose by 5 to 15 uA. Every row of the cmp and powerup benches holds at all ten corners. Sweeps of a scratch copy of the bench showed why the other sizes stay. With the old bias, a longer RTAP, a longer bleed or a larger hold raised the slope by 0.009 to 0.018 at the low-passives crossing but left PKO 3.0 to 3.4 mV short at the first strobe at ss_hot, and a larger CT lowered the tap further.
+
 ## Predriver and clock tree
 
 ### Runt pulses after a VDD period at ss_cold
