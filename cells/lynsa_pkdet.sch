@@ -27,16 +27,15 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 600 -300 0 0 {name=RREF L=5 model=res_high
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l8 lab=VDD}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l9 lab=BIAS}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=VSS}
-T {5.9 kohm, 42 uA at tt and 56 uA at ff_hot, all of the detector's VDD draw. The replica's larger gm keeps more RF off the bias,} 660 -340 0 0 0.25 0.25 {}
-T {so the bias falls less with the envelope and the tap rests 25 to 50 mV higher. At 11 kohm the slope was 0.284} 660 -320 0 0 0.25 0.25 {}
-T {with ss devices and low passives, and the tap fell to -0.305 V with ff devices at 0 C and high passives.} 660 -300 0 0 0.25 0.25 {}
+T {5.9 kohm, 42 uA at tt and 56 uA at ff_hot, all of the detector's VDD draw. The replica's gm keeps RF off the bias,} 660 -340 0 0 0.25 0.25 {}
+T {so the bias falls less with the envelope and the tap rests high enough at every crossing of the corners.} 660 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=MR L=0.15 W=4.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l11 lab=BIAS}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l12 lab=BIAS}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 620 -150 0 0 {name=l14 lab=VSS}
 T {Replica at a standard threshold, so the tap rests near the diode's threshold at every corner.} 660 -190 0 0 0.25 0.25 {}
-T {It rectifies the RF that reaches it through RTAP, and the bias falls with the envelope, by up to 100 mV.} 660 -170 0 0 0.25 0.25 {}
+T {It rectifies the RF that reaches it through RTAP, and the bias falls with the envelope, by up to about 110 mV.} 660 -170 0 0 0.25 0.25 {}
 T {That fall follows the envelope within a cycle and shortens PKO's last approach. A linear bias settled 0.6 ns later.} 660 -150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=CB model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -180 0 0 {name=l15 lab=BIAS}
