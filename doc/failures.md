@@ -124,7 +124,37 @@ Every bench drives CKIN with exactly 50% duty and 25 ps edges, and the documents
 | 51% | 6.28 | 51.2 |
 | 52% | 6.72 | 54.3 |
 
-At ss_hot a clock 1% short of half a period fails the specification's 5 dBm, and a longer high time raises the output. We have not traced the cause, and no bench row bounds the duty. The README and the datasheet now name the measurement clock and say that 49% fails at ss_hot.
+At ss_hot a clock 1% short of half a period fails the specification's 5 dBm, and a longer high time raises the output. The cause is the short conduction of the pull-ups in the next entry. No bench row bounds the duty. The README and the datasheet name the measurement clock and say that 49% fails at ss_hot.
+
+### Pull-ups that turn off long before the ground switch
+Under the tank's current a plate between its switches does not hold its level. It falls as soon as its pull-up turns off, so what counts is how long each pull-up conducts, not where the plate crosses half its supply in the edges bench, which drives two units with a tenth of the load current. Scratch copies of the pa bench's full-code and code-63 runs (the sign-off configuration's cells with the extracted core, U14's gate nets saved, crossings of half of VDRV) showed the gaps below.
+
+| Corner | GP off to GN on (ps) | GV off to GN on (ps) | VDD2 pull-up on (ps of 417) | VDD pull-up on (ps of 417) |
+|---|---|---|---|---|
+| tt | 41 | 60 | 153 | 137 |
+| ss_cold | 55 | 81 | | |
+| ss_hot | 65 | 84 | 120 | 106 |
+| ff_hot | 32 | 48 | | |
+
+At ss_hot GP's low pulse reaches only 0.18 V, and with a 48% clock it is 78 ps wide and reaches 0.50 V, so the plate peaks at 0.97 V. That is the steep loss against the duty above. The turn-on paths are longer than the turn-off paths. GP turns on 274 ps after CK rises at ss_hot, through run_bar, high_drive's series pfets and GP's nfet, and turns off 166 ps after CK falls, through run_bar, high_drive's 2.54 um nfet and GP's pfet.
+
+We narrowed high_drive's nfet to 1.5 um and GV's request pfet from 9 to 6 um, so that both pull-ups turn off later, 15 to 31 ps before GN rises on VDD2 and 26 to 55 ps on VDD. A `signoff run` of that variant on 2026-12-21 (schematic blocks, extracted core, the variant not committed) gave these figures against the kept circuit's sign-off run of c91df9b.
+
+| Figure | Kept | Later turn-off |
+|---|---|---|
+| Full-code power, worst corner (ss_hot) | 5.59 dBm | 7.26 dBm |
+| Full-code drain efficiency, worst corner (ff_hot) | 44.8% | 46.2% |
+| Full code at ss_hot with a 48% and a 49% clock (scratch, trim code 0) | 1.3 and 4.4 dBm | 6.2 and 6.8 dBm |
+| Transistor INL at tt, ss_cold, ss_hot and ff_hot | 2.26, 5.25, 6.05 and 1.34 LSB | 3.76, 3.75, 3.58 and 1.07 LSB |
+| Model INL, worst (ss_cold) | 7.34 LSB | 9.43 LSB |
+| Staircase falls at ss_cold and ss_hot | 2 and 2 | 2 and 0 |
+| AM-PM and plate shift at tt | 26.7 deg and 47.0 ps | 26.3 deg and 42.7 ps |
+| Mode-change runts at ss_cold and ss_hot | 7 and 12 | 3 and 1 |
+| Best trim code at ss_cold and ss_hot | 0 and 0 | 1 and 1 |
+| VDD duty at ff devices, 70 C, supply 5% low (crossed corners) | 44.1% | 45.8% |
+| Total power at tt, picked trim code | 39.55 mW (code 1) | 42.38 mW (code 2) |
+
+The edges bench kept every row at every corner, with the VDD2 duty at 54.2% at ss_cold. At tt the output rose by 0.8 dB to 9.14 dBm at 48.8%, and with the driver rail still at 25.6 mW total power at full code failed the specification's 40 mW, a row that the kept circuit meets. We did not keep it. Two lighter variants in scratch full-code runs at tt did not close the power either. The VDD path alone (request pfet 6 or 7 um) left full code as it was but made a VDD cell too strong against the short VDD2 pulse, with the largest INL at 3.5 to 10.0 LSB over the corners (scratch code runs). High_drive's nfet at 2.0 um and the request pfet at 7 um, with the request's run and GP nfets narrowed from 7.5 to 5 um to save driver charge, gave 39.72 mW on trim code 1 and 40.79 mW on trim code 2. The output stage's conduction can be fixed only together with the driver's capacitance, which is 3.3 pF against the design review's 1.8 pF.
 
 ## Linearity of the output stage
 
