@@ -35,7 +35,7 @@ First round
        ss_cold the VDD2 pull-ups give 9.6 ohm against 5, the ground switches
        6.1 ohm against 5, the VDD pull-ups 18.6 ohm against 8, and the plates
        up to 1.05 pF against 0.6 pF (onres bench, extracted core). Drain
-       efficiency at full code is 50.2% at tt and at least 44.8% at every
+       efficiency at full code is 50.1% at tt and at least 47.1% at every
        corner (pa bench, extracted core). Switches at these resistances, and
        halfway there, took total power over 40 mW (scratch pa runs).
    * - 2
@@ -78,7 +78,7 @@ First round
      - Own check of the model against transistors at codes 63 and 126
      - Met. The model takes each path's plate amplitude and phase from the
        array on transistors under its real load at each corner, and agrees
-       with the whole circuit within 0.384 dB at full code and 0.204 dB at
+       with the whole circuit within 0.383 dB at full code and 0.203 dB at
        code 63 (agreement bench, ss_cold worst).
    * - 6
      - EN and HI are asynchronous to the phase clock. Bits of one change can
@@ -100,10 +100,9 @@ First round
      - medium
      - The tap is biased through a kit resistor near the detector threshold.
      - pkdet at every corner (lowest tap voltage, slope)
-     - Met at every corner (pkdet bench), with thin margins on the tap level
-       and the slope. At two crossed corners the slope falls to 0.284 and the
-       tap to -0.305 V (Crossed corners of the block benches), listed as
-       pending.
+     - Met at every corner (pkdet bench) and at every crossing of the
+       corners (Crossed corners of the block benches), with the slope at
+       0.318 or more and the tap at -0.284 V or above.
    * - 8
      - With VDD and VDD2 up and VDRV at 0 V, pfet pull-ups would short VDD2 to
        VDD.
@@ -182,7 +181,7 @@ Second round
      - Model bench and its own check at code 63
      - Met. The idle, VDD and VDD2 paths each have their own table under load
        current, and VDD two, one below and one above code 63. The model
-       agrees with the whole circuit within 0.204 dB at code 63.
+       agrees with the whole circuit within 0.203 dB at code 63.
    * - 4
      - If EN and HI were decoded after the register, a code change could glitch
        and be latched by the units.
@@ -218,11 +217,12 @@ the pa bench at tt on the extracted core unless another run is named.
        full code.
      - pa prints inl_16_lsb (tt), inl_32_lsb, inl_63_lsb, inl_89_lsb and
        ratio_error_pct; project row review_inl_transistors
-     - Open on the pending list. The largest INL is 2.3 LSB at tt (code 89),
-       5.2 LSB at ss_cold, 6.1 LSB at ss_hot and 1.3 LSB at ff_hot (code 63).
+     - Open on the pending list. The largest INL is 2.2 LSB at tt (code 89),
+       5.3 LSB at ss_cold, 6.1 LSB at ss_hot and 2.1 LSB at ff_hot (code 63).
        The skewed VDD path took the slow corners from 14.6 and 9.1 LSB. Three
-       predrivers of the second round, two widths of the run nfet and three
-       predrivers of the third round are in the failure notes.
+       predrivers of the second round, two widths of the run nfet, three
+       predrivers of the third round and later pull-up turn-offs are in the
+       failure notes.
    * - 2
      - Dead time and slow gates make the plate edges follow the amplitude:
        GN rises in 120 ps, plates float about 50 ps and move with the tank
@@ -265,7 +265,7 @@ the pa bench at tt on the extracted core unless another run is named.
      - Met at tt (best code 2) and ff_hot (best code 3). At ss_cold and ss_hot
        the best code is 0, open on the pending list. Two loop retunings moved
        ss_cold to code 1 but left ss_hot at 0 (scratch pa runs). Trim loss is
-       at most 0.056 dB at every corner and 0.020 dB with three mismatch
+       at most 0.172 dB at every corner and 0.021 dB with three mismatch
        samples at tt.
    * - 6
      - The run time does not close: about twelve ngspice processes a pa run
@@ -285,10 +285,11 @@ the pa bench at tt on the extracted core unless another run is named.
      - medium
      - At least 6.5 dBm at the worst corner on the schematic.
      - pa.pout_dbm on the extracted core at every corner
-     - Met on the extracted core with 5.59 dBm at ss_hot, 6.00 at ss_cold,
-       8.35 at tt and 9.54 at ff_hot, which leaves 0.6 dB over 5 dBm and
+     - Met on the extracted core with 5.60 dBm at ss_hot, 6.01 at ss_cold,
+       8.36 at tt and 9.42 at ff_hot, which leaves 0.6 dB over 5 dBm and
        misses the 6.5 dBm aim by 0.9 dB. The skewed VDD path cost 0.5 dB at
-       ss_hot.
+       ss_hot. Later pull-up turn-offs gave 7.26 dBm at ss_hot but took
+       total power at tt over 40 mW (failure notes).
    * - 8
      - Total power is judged on the picked trim code only, and the best code
        at tt draws 40.49 mW.
