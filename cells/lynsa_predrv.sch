@@ -404,12 +404,12 @@ C {devices/lab_pin.sym} 1180 1150 0 0 {name=l246 sig_type=std_logic lab=hd_1}
 C {devices/lab_pin.sym} 1140 1120 0 0 {name=l247 sig_type=std_logic lab=high_blocked}
 C {devices/lab_pin.sym} 1180 1120 0 0 {name=l248 sig_type=std_logic lab=VDRV}
 T {7.8 um, in series with the block} 1160 1165 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1120 0 0 {name=MHDN1 L=0.15 W=2.54 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1120 0 0 {name=MHDN1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1090 0 0 {name=l249 sig_type=std_logic lab=high_drive}
 C {devices/lab_pin.sym} 1340 1150 0 0 {name=l250 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 1120 0 0 {name=l251 sig_type=std_logic lab=run_bar}
 C {devices/lab_pin.sym} 1340 1120 0 0 {name=l252 sig_type=std_logic lab=VSS}
-T {2.54 um} 1320 1165 0 0 0.15 0.15 {}
+T {1.5 um, turns GP off late, close to GN's rise, since a loaded plate falls once its pull-up is off} 1320 1165 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 1120 0 0 {name=MHDN2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1090 0 0 {name=l253 sig_type=std_logic lab=high_drive}
 C {devices/lab_pin.sym} 1500 1150 0 0 {name=l254 sig_type=std_logic lab=VSS}
@@ -433,7 +433,7 @@ T {falling edge ahead of GN, and run turns GV on after GN is off. GP in the requ
 T {VDD2 pull-up conducts. In VDD2 mode mid_clock is held low and the request's nfet stack floats.} 0 1260 0 0 0.25 0.25 {}
 T {high_held_bar stays out of the request: mid_clock already carries the mode, and the extra nfet} 0 1280 0 0 0.25 0.25 {}
 T {loaded the HI slave so much that it could not finish within CK's low phase.} 0 1300 0 0 0.25 0.25 {}
-T {The VDD path is skewed: clock_bar's pfet, mid_clock's nfet, the request's pfet and GV's nfet are wide for a fast} 2000 1220 0 0 0.25 0.25 {}
+T {The VDD path is skewed: clock_bar's pfet, mid_clock's nfet and GV's nfet are wide for a fast} 2000 1220 0 0 0.25 0.25 {}
 T {turn-off, the request's stack and GV's pfet for a fast turn-on, so the VDD plate's edges meet the VDD2 plate's.} 2000 1240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 1360 0 0 {name=MMCP1 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 1330 0 0 {name=l265 sig_type=std_logic lab=mc_1}
@@ -459,12 +459,12 @@ C {devices/lab_pin.sym} 540 1390 0 0 {name=l278 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 1360 0 0 {name=l279 sig_type=std_logic lab=high_held}
 C {devices/lab_pin.sym} 540 1360 0 0 {name=l280 sig_type=std_logic lab=VSS}
 T {0.42 um} 520 1405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1360 0 0 {name=MMDP1 L=0.15 W=9 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1360 0 0 {name=MMDP1 L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1330 0 0 {name=l281 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 700 1390 0 0 {name=l282 sig_type=std_logic lab=mid_drive_bar}
 C {devices/lab_pin.sym} 660 1360 0 0 {name=l283 sig_type=std_logic lab=mid_clock}
 C {devices/lab_pin.sym} 700 1360 0 0 {name=l284 sig_type=std_logic lab=VDRV}
-T {9 um, GV's request ends fast, so GV is off before GN rises} 680 1405 0 0 0.15 0.15 {}
+T {6 um, GV's request ends just ahead of GN's rise, so the VDD plate does not float under load} 680 1405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1360 0 0 {name=MMDP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1330 0 0 {name=l285 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 860 1390 0 0 {name=l286 sig_type=std_logic lab=mid_drive_bar}

@@ -23,10 +23,9 @@ SIMULATORS = ("icarus", "verilator")
 # The ideal file is the case in which the amplitude is exactly proportional to
 # the code. Every driven plate gives its square wave's fundamental (gain 1,
 # phase 0) at any TOP amplitude, idle plates stay at ground, the 63 cells are
-# 15 fF each, as the core's unit capacitor, and TOP has no capacitance of its own. The load is that
-# of the output network lynsa_load, Ls 6.1 nH, Q 15, Cm 0.16 pF and 50 ohm, with
-# a lossless bank of 1.68 pF, which with Cm makes the 1.84 pF that OUT holds at
-# the best trim code at tt.
+# 15 fF each, as the core's unit capacitor, and TOP has no capacitance of its own. The load is an
+# output network like lynsa_load, Ls 6.1 nH, Q 15, Cm 0.16 pF and 50 ohm, with a
+# lossless bank of 1.68 pF, so that OUT holds 1.84 pF.
 IDEAL_SCALARS = {
     "frequency": 2.4e9, "vdd": 0.9, "vdd2": 1.8, "top_capacitance": 0.0,
     "series_inductance": 6.1e-9, "quality": 15.0, "match_capacitance": 1.6e-13,
