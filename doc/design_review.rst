@@ -46,12 +46,11 @@ First round
        within 5 ps.
      - edges (plate-edge centres of a VDD and a VDD2 cell), pa.ampm_deg
      - Met on the edges bench: with the VDD path skewed, plate centres are
-       0.8 to 3.0 ps apart over the four corners and the VDD duty is 45.8 to
-       50.0%. At the crossing of fast devices at 70 C with the supply 5% low
-       the VDD duty is 44.1% (Crossed corners of the block benches), listed as
-       pending. Under the real load the plates still move with the amplitude
-       (third round, case 2), and AM-PM is open at 26.7 degrees at tt (pa
-       bench, extracted core).
+       0.1 to 1.4 ps apart over the four corners and the VDD duty is 47.2 to
+       51.6%, and at every crossing of the corners (Crossed corners of the
+       block benches). Under the real load the plates still move with the
+       amplitude (third round, case 2), and AM-PM is open at 28.3 degrees at
+       tt (pa bench, extracted core).
    * - 3
      - Both trim rows read pa.trim_loss_db, which a separate trim bench would
        never print.
@@ -90,10 +89,11 @@ First round
        are never on together. A one-cycle mix between units is accepted.
      - modechange (charge from VDD2 into VDD, runt pulses over a swept change
        phase, and pulses of a disabled unit)
-     - Met at tt and ff_hot. At ss_cold seven runts and 10.3 fC, at ss_hot
-       twelve runts and no charge (modechange bench), still open. The skewed
-       VDD path cut the charge from 32.4 fC but raised the runts from four
-       and seven.
+     - Met at tt and ff_hot. At ss_cold three runts and 9.61 fC, at ss_hot
+       one runt and no charge (modechange bench), still open. The skewed VDD
+       path cut the charge from 32.4 fC but raised the runts from four and
+       seven, and the later pull-up turn-offs brought them down from seven
+       and twelve.
    * - 7
      - A capacitive detector tap with no DC path either forward-biases the
        detector or detects nothing, so the procedure keeps code 0.
@@ -115,8 +115,8 @@ First round
      - medium
      - Budgets are set in pF per net and the total target is 32 mW.
      - drvenergy (VDRV switched capacitance), pa.ptotal_mw
-     - Total power is 39.6 mW at tt against 40 (pa bench, extracted core).
-       The driver and tree switch 3.33 pF against the 1.8 pF budget
+     - Total power is 39.3 mW at tt against 40 (pa bench, extracted core).
+       The driver and tree switch 3.30 pF against the 1.8 pF budget
        (drvenergy bench), still open.
    * - 10
      - A shunt bank at TOP attenuates by Carray/Ctotal, so power peaks well below
@@ -217,12 +217,12 @@ the pa bench at tt on the extracted core unless another run is named.
        full code.
      - pa prints inl_16_lsb (tt), inl_32_lsb, inl_63_lsb, inl_89_lsb and
        ratio_error_pct; project row review_inl_transistors
-     - Open on the pending list. The largest INL is 2.2 LSB at tt (code 89),
-       5.3 LSB at ss_cold, 6.1 LSB at ss_hot and 2.1 LSB at ff_hot (code 63).
-       The skewed VDD path took the slow corners from 14.6 and 9.1 LSB. Three
-       predrivers of the second round, two widths of the run nfet, three
-       predrivers of the third round and later pull-up turn-offs are in the
-       failure notes.
+     - Open on the pending list. The largest INL is 4.1 LSB at tt, 4.7 LSB
+       at ss_cold, 4.5 LSB at ss_hot and 1.0 LSB at ff_hot, each at code 89.
+       The skewed VDD path took the slow corners from 14.6 and 9.1 LSB and
+       the later pull-up turn-offs from 5.3 and 6.1 LSB. Three predrivers of
+       the second round, two widths of the run nfet, three predrivers of the
+       third round and narrower VDD2 pull-ups are in the failure notes.
    * - 2
      - Dead time and slow gates make the plate edges follow the amplitude:
        GN rises in 120 ps, plates float about 50 ps and move with the tank
@@ -234,10 +234,11 @@ the pa bench at tt on the extracted core unless another run is named.
      - pa prints plate_shift_ps and each plate centre; ampm; project row
        review_plate_shift
      - Open. The second predriver round closed it with ideal loads but lost
-       VDD-mode efficiency. With the skewed VDD path AM-PM is 26.7 degrees and
-       the plate shift 47.0 ps (38.0 and 56.9 before), because the plates
-       still float for 40 to 90 ps and the bank's inductive loop carries more
-       current at the switching instants.
+       VDD-mode efficiency. With the skewed VDD path and the later pull-up
+       turn-offs AM-PM is 28.3 degrees and the plate shift 46.0 ps (38.0 and
+       56.9 before the skewed path), because the plates still float for 22 to
+       47 ps at tt and the bank's inductive loop carries more current at the
+       switching instants.
    * - 3
      - A pfet VDD2 pull-up and a low-threshold nfet VDD pull-up do not track
        across corners, so ratios matched at tt leave 1 LSB or more at
@@ -254,7 +255,7 @@ the pa bench at tt on the extracted core unless another run is named.
      - high
      - The VDD pull-up and the ground switch match within 0.4 ohm.
      - pa prints inl_32_lsb at every corner
-     - 1.39 LSB at code 32 at tt, 1.17 at ss_cold, 1.33 at ss_hot and 0.45
+     - 0.76 LSB at code 32 at tt, -1.07 at ss_cold, -1.41 at ss_hot and 0.39
        at ff_hot, open with case 1. The ground switch gives 6.1 ohm and
        the VDD pull-up 18.6 ohm at ss_cold (onres bench).
    * - 5
@@ -262,11 +263,11 @@ the pa bench at tt on the extracted core unless another run is named.
      - high
      - The bank hangs on the L-match's shunt node through its own pin TUNE.
      - review_bank_peak at every corner; pa prints all eight trim codes
-     - Met at tt (best code 2) and ff_hot (best code 3). At ss_cold and ss_hot
-       the best code is 0, open on the pending list. Two loop retunings moved
-       ss_cold to code 1 but left ss_hot at 0 (scratch pa runs). Trim loss is
-       at most 0.172 dB at every corner and 0.021 dB with three mismatch
-       samples at tt.
+     - Met. The best code is 1 at ss_cold and ss_hot, 2 at tt and 4 at
+       ff_hot, with the later pull-up turn-offs, ls 6.8 nH and cm 20 fF. Two
+       shorter loops had moved ss_cold to code 1 but left ss_hot at 0
+       (scratch pa runs). Trim loss is at most 0.381 dB at every corner and
+       0.082 dB with three mismatch samples at tt.
    * - 6
      - The run time does not close: about twelve ngspice processes a pa run
        and over 300 CPU-minutes in all.
@@ -285,15 +286,15 @@ the pa bench at tt on the extracted core unless another run is named.
      - medium
      - At least 6.5 dBm at the worst corner on the schematic.
      - pa.pout_dbm on the extracted core at every corner
-     - Met on the extracted core with 5.60 dBm at ss_hot, 6.01 at ss_cold,
-       8.36 at tt and 9.42 at ff_hot, which leaves 0.6 dB over 5 dBm and
-       misses the 6.5 dBm aim by 0.9 dB. The skewed VDD path cost 0.5 dB at
-       ss_hot. Later pull-up turn-offs gave 7.26 dBm at ss_hot but took
-       total power at tt over 40 mW (failure notes).
+     - Met on the extracted core with 6.65 dBm at ss_hot, 6.70 at ss_cold,
+       8.55 at tt and 9.53 at ff_hot, which meets the 6.5 dBm aim. The
+       skewed VDD path had cost 0.5 dB at ss_hot, and the later pull-up
+       turn-offs with the longer loop gave back 1.05 dB there.
    * - 8
      - Total power is judged on the picked trim code only, and the best code
        at tt draws 40.49 mW.
      - medium
      - Bound it on the best code too.
      - pa.ptotal_best_mw, row power_total_best_trim
-     - Open, five predriver attempts in the failure notes.
+     - Met. The best code at tt is 2, which the procedure picks, at
+       39.29 mW (pa bench, extracted core).

@@ -14,38 +14,38 @@ Lynsa is a 7-bit class-G switched-capacitor power amplifier macro on SKY130 for 
  PDRST                            THR, CMPCK
 ```
 
-The series inductor (6.1 nH) and the L-match's shunt capacitor Cm on the 50 ohm node OUT (spice/lynsa_load.spice) are a lumped model with a Q of 15 outside the macro. The tuning bank supplies most of the match's shunt capacitance through the pin TUNE, tied to OUT, where each step moves the power peak instead of dividing the array's voltage.
+The series inductor (6.8 nH) and the L-match's shunt capacitor Cm (20 fF) on the 50 ohm node OUT (spice/lynsa_load.spice) are a lumped model with a Q of 15 outside the macro. The tuning bank supplies nearly all of the match's shunt capacitance through the pin TUNE, tied to OUT, where each step moves the power peak instead of dividing the array's voltage.
 
 ## Results
 
-The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with mismatch samples where the row asks, three for the trim loss and eight for the model's INL). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from `signoff run signoff/lynsa.toml`, run by `make signoff` at commit 585f714 on 2026-12-21, which ended in SIGNOFF OPEN because every row that fails is on signoff/pending. The model's figures come from the model, whose parameters the model bench takes from the array on transistors at the same corner. The datasheet (doc/datasheet.md) gives every row at every corner, with plots.
+The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with mismatch samples where the row asks, three for the trim loss and eight for the model's INL). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from `signoff run signoff/lynsa.toml`, run by `make signoff` at commit 25a79d3 on 2026-12-21. That run ended in SIGNOFF FAIL only because two rows that it met, power_total_best_trim and review_bank_peak, still stood on signoff/pending, which was then brought up to date. Every row that fails is on signoff/pending. The model's figures come from the model, whose parameters the model bench takes from the array on transistors at the same corner. The datasheet (doc/datasheet.md) gives every row at every corner, with plots.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
-| Full-code output power (pout_full) | at least 5 dBm | 5.60 dBm | ss_hot | schematic, extracted core | met |
-| Full-code drain efficiency (de_full) | at least 22% | 47.1% | ff_hot | schematic, extracted core | met |
-| Efficiency ratio at code 89, 2.8 to 3.05 dB below full code (de_ratio_3db) | at least 0.7 | 0.844 | ss_hot | schematic, extracted core | met |
-| Efficiency ratio at code 63, 6.2 to 6.9 dB below full code (de_ratio_6db) | at least 0.7 | 1.052 | ss_hot | schematic, extracted core | met |
-| AM-PM from 1/8 scale to full scale (ampm) | at most 10 deg | 26.7 deg | tt | schematic, extracted core | missed |
-| Trim loss (trim_loss) | at most 1 dB | 0.172 dB | ff_hot | schematic, extracted core | met |
-| Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.021 dB | tt | schematic, extracted core | met |
-| Total power at full code (power_total) | at most 40 mW | 39.6 mW | tt | schematic, extracted core | met |
-| Total power at full code on the best trim code (power_total_best_trim) | at most 40 mW | 40.5 mW | tt | schematic, extracted core | missed |
-| Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 2 | ss_cold, ss_hot | schematic, extracted core | missed at ss_cold (2) and ss_hot (2) |
+| Full-code output power (pout_full) | at least 5 dBm | 6.65 dBm | ss_hot | schematic, extracted core | met |
+| Full-code drain efficiency (de_full) | at least 22% | 50.0% | ff_hot | schematic, extracted core | met |
+| Efficiency ratio at code 89, 2.6 to 2.9 dB below full code (de_ratio_3db) | at least 0.7 | 0.913 | ss_cold, ss_hot | schematic, extracted core | met |
+| Efficiency ratio at code 63, 5.9 to 6.6 dB below full code (de_ratio_6db) | at least 0.7 | 1.182 | ss_hot | schematic, extracted core | met |
+| AM-PM from 1/8 scale to full scale (ampm) | at most 10 deg | 28.3 deg | tt | schematic, extracted core | missed |
+| Trim loss (trim_loss) | at most 1 dB | 0.381 dB | ff_hot | schematic, extracted core | met |
+| Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.082 dB | tt | schematic, extracted core | met |
+| Total power at full code (power_total) | at most 40 mW | 39.3 mW | tt | schematic, extracted core | met |
+| Total power at full code on the best trim code (power_total_best_trim) | at most 40 mW | 39.3 mW | tt | schematic, extracted core | met |
+| Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 1 | ss_cold | schematic, extracted core | missed at ss_cold |
 | Envelope order errors (chip_function) | 0 | 0 | tt | schematic, extracted core | met |
-| Amplitude INL over all codes with Cu mismatch (model_inl) | at most 1 LSB | 7.34 LSB | ss_cold | model, eight samples a corner | missed at every corner |
+| Amplitude INL over all codes with Cu mismatch (model_inl) | at most 1 LSB | 10.29 LSB | ss_cold | model, eight samples a corner | missed at every corner |
 | Model falls over all codes (model_monotonic) | 0 | 0 | every corner | model | met |
-| Model against transistors at full code (model_agreement) | at most 0.5 dB | 0.383 dB | ss_cold | model against schematic, extracted core | met |
-| Model against transistors at code 63 (model_agreement_63) | at most 0.5 dB | 0.203 dB | ss_cold | model against schematic, extracted core | met |
+| Model against transistors at full code (model_agreement) | at most 0.5 dB | 0.180 dB | ss_cold | model against schematic, extracted core | met |
+| Model against transistors at code 63 (model_agreement_63) | at most 0.5 dB | 0.173 dB | ss_hot | model against schematic, extracted core | met |
 | Decoder bench failures around the model, and unknown outputs after reset | 0 | 0 and 0 | | logic simulation | met |
 | Decoder flow: routing and antenna violations | 0 | 0 | | OpenROAD flow on sky130hd | met |
 | Decoder flow: worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.1200 and 0.1195 ns | | routed decoder with its parasitics | met |
-| Stretch: full-code power 10 dBm | at least 10 dBm | 5.60 dBm | ss_hot | schematic, extracted core | missed |
-| Stretch: efficiency ratios 0.85 at codes 89 and 63 | at least 0.85 | 0.844 and 1.052 | ss_hot | schematic, extracted core | code 89 ratio missed |
+| Stretch: full-code power 10 dBm | at least 10 dBm | 6.65 dBm | ss_hot | schematic, extracted core | missed |
+| Stretch: efficiency ratios 0.85 at codes 89 and 63 | at least 0.85 | 0.913 and 1.182 | ss_cold and ss_hot | schematic, extracted core | met |
 
-The model puts every code between the transistor points. Its INL peaks near code 95 at every corner, at 5.2 LSB at tt, 7.3 at ss_cold, 4.5 at ss_hot and 1.6 at ff_hot (trim code 3), and eight Cu mismatch samples move it by 0.02 LSB at most, so the output stage's own nonlinearity sets it, as it sets the transistor INL below.
+The model puts every code between the transistor points. Its INL peaks at codes 89 to 94 at every corner, at 5.3 LSB at tt, 10.3 at ss_cold, 8.1 at ss_hot and 2.2 at ff_hot (trim code 3), and eight Cu mismatch samples move it by 0.02 LSB at most, so the output stage's own nonlinearity sets it, as it sets the transistor INL below.
 
-At tt the full code gives 8.36 dBm at 50.1% drain efficiency, and 9.42 dBm at 47.1% at ff_hot. The tester's procedure picks trim code 1 at tt, where the macro draws 39.56 mW in all. The best code is 2, 0.02 dB higher, where it draws 40.50 mW, over the specification's 40 mW, so the project's row for the best code is open on the pending list. The driver rail alone takes 25.9 mW. The array is not yet linear. Its largest amplitude INL against the line through full code is 2.2 LSB at tt, 5.3 LSB at ss_cold, 6.1 LSB at ss_hot and 2.1 LSB at ff_hot (pa bench, codes 16 to 89), and a VDD2 cell delivers 9 to 12% more than twice a VDD cell at the slow corners. The predriver's VDD path is skewed so that the VDD plate's edges meet the VDD2 plate's within 3 ps at every corner (edges bench), which took the slow corners' INL from 15 and 9 LSB and AM-PM at tt from 38 degrees, at five points of drain efficiency (doc/failures.md, skewed VDD path). Under the tank's current a plate falls as soon as its pull-up turns off, and both pull-ups turn off 32 to 84 ps before the ground switch turns on, so at ss_hot the VDD2 pull-up conducts for only 120 ps of the 417 ps period. That is why the output at ss_hot depends so steeply on the clock's duty. Turning the pull-ups off later lifted the worst corner to 7.26 dBm, but the output at tt rose with it and took total power over 40 mW while the driver rail takes 25.9 mW, so that change waits for a leaner driver (doc/failures.md, pull-ups that turn off long before the ground switch). The project's own rows for the design review's findings and the block benches are met except those on the pending list.
+At tt the full code gives 8.55 dBm at 52.5% drain efficiency, and 9.53 dBm at 50.0% at ff_hot on the code that the procedure picks there. The tester's procedure picks trim code 2 at tt, which is also the best code, and the macro draws 39.29 mW in all, of which the driver rail takes 25.6 mW. Under the tank's current a plate falls as soon as its pull-up turns off, so each pull-up is turned off late, 22 ps (VDD2) and 38 ps (VDD) before the ground switch turns on at tt. That lifted the worst corner's output from 5.6 to 6.65 dBm and moved the power peak into the bank's range at the slow corners, and the longer loop (ls 6.8 nH) keeps total power at tt under 40 mW (doc/failures.md, later turn-offs with a longer loop). The array is not yet linear. Its largest amplitude INL against the line through full code is 4.1 LSB at tt, 4.7 LSB at ss_cold, 4.5 LSB at ss_hot and 1.0 LSB at ff_hot (pa bench, codes 16 to 89), each at code 89, where VDD and VDD2 cells run together, and a VDD2 cell delivers 7 to 8% more than twice a VDD cell at the slow corners. The predriver's VDD path is skewed so that the VDD plate's edges meet the VDD2 plate's within 2 ps at every corner (edges bench), which took the slow corners' INL from 15 and 9 LSB and AM-PM at tt from 38 degrees (doc/failures.md, skewed VDD path). The project's own rows for the design review's findings and the block benches are met except those on the pending list.
 
 Open rows and their reasons are listed in signoff/pending.
 
@@ -80,7 +80,7 @@ Unit bits are B0 (bit 0, one Cu), B1 (bit 1, two Cu) and the unary units U0 to U
 | RFSNS | in, RF | Sense tap of the 50 ohm node |
 | VDD, VDD2, VDRV, VSS | supply | 0.9 V, 1.8 V, 1.8 V for drivers and clock, ground |
 
-At ss_hot the full-code output depends steeply on CKIN's duty, and a duty of 49% fails the full-code output power row there.
+At ss_hot the full-code output follows CKIN's duty, from 5.72 dBm at 48% to 6.93 dBm at 52%, so a 48% clock still meets the full-code output power row there (scratch copies of the pa bench's full-code run).
 
 ## Building and testing
 

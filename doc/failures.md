@@ -23,7 +23,7 @@ Moved to OUT as it was, the 71 fF bank with ls 5.0 nH and cm 1.62 pF changed the
 A Q of 30 at ss_hot needs 250 um switches, whose junction and overlap keep a quarter of each slice when it is open, so the open bank alone is 0.75 pF. cm fell to 0.16 pF, and most of the L-match's shunt capacitance is now the bank. With a 10 um gate pull-down the plate swing coupled through the switch's overlap and the open bank's Q fell to 25 at tt; a 60 um pull-down gives 53 (tune bench).
 
 ### Bank peak below the first step at the slow corners
-With the extracted core the best trim code is 2 at tt and 4 at ff_hot but 0 at ss_cold and ss_hot (sign-off run), where the array and the bank's open slices both grow with the capacitors and the peak falls below code 0. A lumped estimate of the loop put the peak's shunt capacitance 0.2 to 0.4 pF higher at the high capacitor corner with ls 5.8 or 5.5 nH. Two attempts with the whole macro (scratch pa runs, nominal, all four corners) lowered cm to 0.05 pF and took ls to 5.8 and to 5.5 nH. ss_cold moved to code 1, but ss_hot stayed at code 0 in both (6.22 against 6.20 dBm at codes 0 and 1 with 5.8 nH, 6.28 against 6.23 with 5.5 nH), ff_hot fell from 4 to 3 at 5.5 nH, and INL at ss_cold rose to 15.6 and 16.7 LSB. AM-PM at tt improved only to 36.3 and 34.8 degrees. We kept ls 6.1 nH and cm 0.16 pF, and the row stays open.
+With the extracted core the best trim code is 2 at tt and 4 at ff_hot but 0 at ss_cold and ss_hot (sign-off run), where the array and the bank's open slices both grow with the capacitors and the peak falls below code 0. A lumped estimate of the loop put the peak's shunt capacitance 0.2 to 0.4 pF higher at the high capacitor corner with ls 5.8 or 5.5 nH. Two attempts with the whole macro (scratch pa runs, nominal, all four corners) lowered cm to 0.05 pF and took ls to 5.8 and to 5.5 nH. ss_cold moved to code 1, but ss_hot stayed at code 0 in both (6.22 against 6.20 dBm at codes 0 and 1 with 5.8 nH, 6.28 against 6.23 with 5.5 nH), ff_hot fell from 4 to 3 at 5.5 nH, and INL at ss_cold rose to 15.6 and 16.7 LSB. AM-PM at tt improved only to 36.3 and 34.8 degrees. We kept ls 6.1 nH and cm 0.16 pF then. The row was met later by going the other way, with a longer loop (ls 6.8 nH) and cm cut to 20 fF together with the later pull-up turn-offs. The best code is now 1 at ss_cold and ss_hot, 2 at tt and 4 at ff_hot (sign-off run of 25a79d3, Later turn-offs with a longer loop).
 
 ### Bank switch stress near resonance
 At TOP the bank saw 1.77 V of swing at ff_hot, and an open plate reached 2.1 V across a 1.8 V switch until a fixed capacitor under each plate held it to 0.58 of TOP (tune bench). At OUT the swing is about 1 V, the switch's own junction holds an open plate to 0.75 of TUNE (1.75 V at most), and the divider capacitor is gone (tune bench, 1.905 V worst across a device at ff_hot, which is a closed switch's gate at VDRV).
@@ -105,6 +105,8 @@ Five changes to the predriver were tried, each with the edges deck at all four c
 
 Each of these savings changes the load or the threshold around run, GN or GV's request, and the plate edges follow them by more than the few picoseconds that the offset and duty rows leave. Run's slow fall sets when GN turns on, and a run nfet 14% narrower already gives a runt at ss_cold (Ground switch gate a runt at ss_cold). The row stays open until a predriver can be timed without that slow edge.
 
+The row was met in the end from the output side. With the later turn-offs and the longer loop (Later turn-offs with a longer loop) the best code and the picked code at tt are both 2, where the macro draws 39.29 mW (sign-off run of 25a79d3).
+
 ## Whole macro
 
 ### Whole-circuit runs near the time-out
@@ -124,7 +126,9 @@ Every bench drives CKIN with exactly 50% duty and 25 ps edges, and the documents
 | 51% | 6.28 | 51.2 |
 | 52% | 6.72 | 54.3 |
 
-At ss_hot a clock 1% short of half a period fails the specification's 5 dBm, and a longer high time raises the output. The cause is the short conduction of the pull-ups in the next entry. No bench row bounds the duty. The README and the datasheet name the measurement clock and say that 49% fails at ss_hot.
+At ss_hot a clock 1% short of half a period fails the specification's 5 dBm, and a longer high time raises the output. The cause is the short conduction of the pull-ups in the next entry. No bench row bounds the duty. The README and the datasheet name the measurement clock.
+
+With the later turn-offs and the longer loop of the entry after next, the same runs at ss_hot on trim code 1 (cells of commit 25a79d3) give 5.72, 6.27, 6.65 and 6.93 dBm at a duty of 48, 49, 50 and 52%, so a 48% clock still meets the 5 dBm there.
 
 ### Pull-ups that turn off long before the ground switch
 Under the tank's current a plate between its switches does not hold its level. It falls as soon as its pull-up turns off, so what counts is how long each pull-up conducts, not where the plate crosses half its supply in the edges bench, which drives two units with a tenth of the load current. Scratch copies of the pa bench's full-code and code-63 runs (the sign-off configuration's cells with the extracted core, U14's gate nets saved, crossings of half of VDRV) showed the gaps below.
@@ -154,7 +158,51 @@ We narrowed high_drive's nfet to 1.5 um and GV's request pfet from 9 to 6 um, so
 | VDD duty at ff devices, 70 C, supply 5% low (crossed corners) | 44.1% | 45.8% |
 | Total power at tt, picked trim code | 39.55 mW (code 1) | 42.38 mW (code 2) |
 
-The edges bench kept every row at every corner, with the VDD2 duty at 54.2% at ss_cold. At tt the output rose by 0.8 dB to 9.14 dBm at 48.8%, and with the driver rail still at 25.6 mW total power at full code failed the specification's 40 mW, a row that the kept circuit meets. We did not keep it. Two lighter variants in scratch full-code runs at tt did not close the power either. The VDD path alone (request pfet 6 or 7 um) left full code as it was but made a VDD cell too strong against the short VDD2 pulse, with the largest INL at 3.5 to 10.0 LSB over the corners (scratch code runs). High_drive's nfet at 2.0 um and the request pfet at 7 um, with the request's run and GP nfets narrowed from 7.5 to 5 um to save driver charge, gave 39.72 mW on trim code 1 and 40.79 mW on trim code 2. The output stage's conduction can be fixed only together with the driver's capacitance, which is 3.3 pF against the design review's 1.8 pF.
+The edges bench kept every row at every corner, with the VDD2 duty at 54.2% at ss_cold. At tt the output rose by 0.8 dB to 9.14 dBm at 48.8%, and with the driver rail still at 25.6 mW total power at full code failed the specification's 40 mW, a row that the circuit of then met. We did not keep it at that loop (see the next entry). Two lighter variants in scratch full-code runs at tt did not close the power either. The VDD path alone (request pfet 6 or 7 um) left full code as it was but made a VDD cell too strong against the short VDD2 pulse, with the largest INL at 3.5 to 10.0 LSB over the corners (scratch code runs). High_drive's nfet at 2.0 um and the request pfet at 7 um, with the request's run and GP nfets narrowed from 7.5 to 5 um to save driver charge, gave 39.72 mW on trim code 1 and 40.79 mW on trim code 2. The output stage's conduction can be fixed only together with the driver's capacitance, which is 3.3 pF against the design review's 1.8 pF.
+
+### Later turn-offs with a longer loop
+The later turn-offs raise the output at tt by 0.8 dB, so total power had to come down somewhere else. Scratch full-code runs of the pa deck at tt (the sign-off configuration's cells with the extracted core, trim code 2, the later turn-offs in every row) tried the driver, the VDD2 pull-ups and the loop.
+
+Smaller driver stages each saved little. The request's run and GP nfets at 6 um with mid_clock's nfet at 10 um saved 0.35 mW but put the VDD duty at 43.6% at ff_hot and 41.9% at ff devices, 70 C and the supply 5% low (edges deck). GN's stage at 4.5/2.9 um saved 0.25 mW and, with the earlier turn-offs, kept the edges rows with an offset of 4.0 ps at tt. clock_bar's and mid_clock's pfets at 3 um saved 0.14 mW, and with the earlier turn-offs the VDD duty fell to 44.4% at ff_hot. The slaves' clock devices at 1.5/0.9 um saved 0.12 mW and were not run in the edges deck. Tree slices of 3.5/1.75 um cut 0.93 mW, partly through a lower output, and slices of 3/1.5 um with a 10.5/5.25 um trunk (tried with the 4.5 um pull-ups below) left the VDD plate a runt at ss_cold. Together the stages that kept their rows save well under the 2.4 mW needed.
+
+Narrower VDD2 pull-ups cut both the gate charge and the output, but the VDD2 cells then fall behind the VDD cells. The extraction's pfets were scaled with GP's stage at 6.2/3.6 um (scratch code runs at all four corners).
+
+| VDD2 pull-up | VDD half of the turn-offs | Total power at tt | Largest transistor INL |
+|---|---|---|---|
+| 6 um | yes | 42.39 mW | 3.76 LSB (sign-off run of the variant) |
+| 4.5 um | yes | 40.25 mW | 7.03 LSB (ss_cold) |
+| 4 um | yes | 39.34 mW | 8.46 LSB (ss_cold) |
+| 4.5 um | no | 40.19 mW | 13.06 LSB (ss_hot, code 63) |
+
+A longer loop carries less current for the same drive, so the output falls and the drain efficiency rises. It also moves the power peak to less shunt capacitance, which a smaller cm gives back.
+
+| ls | cm | Total power at tt | Best trim code at ss_cold, ss_hot and ff_hot |
+|---|---|---|---|
+| 6.1 nH | 0.16 pF | 42.39 mW | 1, 1 and not run |
+| 6.4 nH | 0.16 pF | 41.21 mW | 1, 1 and 4 |
+| 6.7 nH | 0.16 pF | 39.93 mW | 0, 0 and 3 or 4 |
+| 6.6 nH | 20 fF | 40.07 mW | 1, 1 and 4 |
+| 6.7 nH | 20 fF | 39.68 mW | 1, 1 and 4 |
+| 6.8 nH | 20 fF | 39.29 mW | 1, 1 and 4 |
+
+We kept the later turn-offs with ls 6.8 nH and cm 20 fF, where the best code at tt is 2 and a pick of 3 would still draw 39.69 mW. The sign-off run of commit 25a79d3 (schematic blocks, extracted core) gave these figures against the sign-off run of 585f714.
+
+| Figure | Before | Now |
+|---|---|---|
+| Full-code power, worst corner (ss_hot) | 5.60 dBm | 6.65 dBm |
+| Full-code drain efficiency, worst corner (ff_hot) | 47.1% | 50.0% |
+| Total power at tt, picked and best trim code | 39.56 mW (code 1) and 40.50 mW (code 2) | 39.29 mW (code 2 for both) |
+| Best trim code at ss_cold, ss_hot, tt and ff_hot | 0, 0, 2 and 3 | 1, 1, 2 and 4 |
+| Trim loss, worst corner (ff_hot) | 0.172 dB | 0.381 dB |
+| Transistor INL at tt, ss_cold, ss_hot and ff_hot | 2.25, 5.26, 6.06 and 2.10 LSB | 4.10, 4.67, 4.54 and 1.02 LSB |
+| Model INL, worst (ss_cold, trim code 3) | 7.34 LSB | 10.29 LSB |
+| AM-PM and plate shift at tt | 26.7 deg and 47.0 ps | 28.3 deg and 46.0 ps |
+| Staircase falls at ss_cold and ss_hot | 2 and 2 | 1 and 0 |
+| Mode-change runts at ss_cold and ss_hot, charge at ss_cold | 7, 12 and 10.3 fC | 3, 1 and 9.61 fC |
+| Driver's switched capacitance at tt | 3.33 pF | 3.30 pF |
+| VDD duty at ff devices, 70 C, supply 5% low (crossed corners) | 44.1% | 45.7% |
+
+At tt the pull-ups now turn off 22 ps (VDD2) and 38 ps (VDD) before GN turns on, and the VDD pull-up turns on 47 ps after GN turns off (scratch pa runs at full code and code 63, U14's gate nets). The cost is linearity at tt and in the model. The transistor INL at tt rose from 2.25 to 4.10 LSB at code 89, and the model's INL, which runs trim code 3 at every corner, rose to 10.29 LSB at ss_cold. At ff_hot the procedure picks code 1 where code 4 is best, 0.38 dB apart, inside the 1 dB that the trim row allows.
 
 ## Linearity of the output stage
 
