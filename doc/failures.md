@@ -82,6 +82,20 @@ With the leaner predriver and its wider masters the modechange bench shows three
 ### Mode changes with the skewed VDD path
 The skewed VDD path raised the runts from 4 and 7 to 7 and 12 at ss_cold and ss_hot (CI sign-off run of commit adee83a). Scratch copies of the modechange deck with three variants gave 6 and 6 runts and 19.7 fC at ss_cold with the flip-flops' clock inverter left at 2 um, where the edge offset grew to 8.3 ps, 8 and 17 runts and 26.3 fC with a separate 3.5/1.5 um inverter for mid_clock, and 7 and 13 runts and 25.5 fC with the refinement described under the skewed VDD path. The kept version gives 10.3 fC at ss_cold and none at ss_hot. Every gate added on CK slows the clock tree's output at the slow corners, and the slaves' window to write shrinks with it, which points at the tree's last stage. A stronger tree was not tried, because total power at tt is 39.6 mW against the specification's 40 mW.
 
+### Held-bit inverter at the slow corners
+With the later turn-offs the modechange bench gives 3 runts and 9.61 fC at ss_cold and 1 runt at ss_hot (sign-off run of 25a79d3). Scratch copies of the deck with the flip-flops' nodes saved show why. In both HI changes that gave runts at ss_cold, the new bit reached high_master about 30 ps after CK fell, the slave did not finish in that low phase, and it wrote high_held_bar about 110 ps into the next one. high_held then fell through its 0.8 um nfet 156 to 174 ps into CK's high phase, inside that cycle's pulse, and the runt is a VDD2 pulse that runs straight into a VDD pulse. A stronger held-bit inverter moved the misses instead of removing them.
+
+| high_held's inverter (pfet/nfet) | Runts at tt, ss_cold, ss_hot | Charge at ss_cold and ss_hot |
+|---|---|---|
+| 1.5/0.8 um (kept) | 0, 3, 1 | 9.61 and 0 fC |
+| 1.5/1.2 um | 0, 3, 1 | 9.62 and 6.51 fC |
+| 1.5/1.6 um | 1, 3, 1 | 9.66 and 6.85 fC |
+| 1.5/2 um | 1, 4, 2 | 9.62 and 7.14 fC |
+| 2.5/1.2 um | 0, 2, 2 | 6.34 and 7.74 fC |
+| 3/1.6 um | 0, 0, 2 | 1.30 and 7.52 fC |
+
+The wider inverter loads high_held_bar, so the slave's write slips further and its clocked keeper pulls a half-written bit back at CK's rise (3/1.6 um at ss_cold). The chain from HI to high_held takes more than CK's low phase at the slow corners, so the held bit lands inside a pulse whatever the inverter, and the rows stay open.
+
 ### Edges bench paired different pulses
 At ss_cold the path from the clock to the plates approaches a carrier period, so the edges bench took the VDD plate's pulse from one cycle and the VDD2 plate's from the next, and its measure found no crossing (full sign-off run). The bench now takes the VDD plate's pulse that starts within half a period of the VDD2 plate's pulse, and prints figures at every corner (edges bench).
 
