@@ -19,12 +19,12 @@ C {devices/lab_pin.sym} 60 30 0 0 {name=l2 sig_type=std_logic lab=clock_bar}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=VDRV}
 T {3.5 um, clock_bar rises fast, since GV's turn-off runs through it} 40 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MCBN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MCBN L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=clock_bar}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {1 um} 200 45 0 0 0.15 0.15 {}
+T {1.5 um, clock_bar falls early enough that the masters write within CK's high phase at ss_cold} 200 45 0 0 0.15 0.15 {}
 T {EN and HI flip-flops: capture on the falling edge, so the held bits change only while the plate} 0 20 0 0 0.25 0.25 {}
 T {is grounded. HI is held inverted, the only polarity the logic uses. The masters' input stages are} 0 40 0 0 0.25 0.25 {}
 T {1.5/1 um and their inverters 1/0.6 um, because each drives a slave's wide inputs within CK's high} 0 60 0 0 0.25 0.25 {}
@@ -435,12 +435,12 @@ T {high_held_bar stays out of the request: mid_clock already carries the mode, a
 T {loaded the HI slave so much that it could not finish within CK's low phase.} 0 1300 0 0 0.25 0.25 {}
 T {The VDD path is skewed: clock_bar's pfet, mid_clock's nfet and GV's nfet are wide for a fast} 2000 1220 0 0 0.25 0.25 {}
 T {turn-off, the request's stack and GV's pfet for a fast turn-on, so the VDD plate's edges meet the VDD2 plate's.} 2000 1240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 1360 0 0 {name=MMCP1 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 40 1360 0 0 {name=MMCP1 L=0.15 W=2.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 1330 0 0 {name=l265 sig_type=std_logic lab=mc_1}
 C {devices/lab_pin.sym} 60 1390 0 0 {name=l266 sig_type=std_logic lab=mid_clock}
 C {devices/lab_pin.sym} 20 1360 0 0 {name=l267 sig_type=std_logic lab=clock_bar}
 C {devices/lab_pin.sym} 60 1360 0 0 {name=l268 sig_type=std_logic lab=VDRV}
-T {4 um, mid_clock from clock_bar} 40 1405 0 0 0.15 0.15 {}
+T {2.5 um, holds mid_clock's rise back from clock_bar's early fall, so the VDD plate stays on the VDD2 plate's centre} 40 1405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1360 0 0 {name=MMCP2 L=0.15 W=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1330 0 0 {name=l269 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 220 1390 0 0 {name=l270 sig_type=std_logic lab=mc_1}
