@@ -46,10 +46,10 @@ First round
        within 5 ps.
      - edges (plate-edge centres of a VDD and a VDD2 cell), pa.ampm_deg
      - Met on the edges bench: with the VDD path skewed, plate centres are
-       0.1 to 1.4 ps apart over the four corners and the VDD duty is 47.2 to
-       51.6%, and at every crossing of the corners (Crossed corners of the
+       0.3 to 2.2 ps apart over the four corners and the VDD duty is 47.3 to
+       52.0%, and at every crossing of the corners (Crossed corners of the
        block benches). Under the real load the plates still move with the
-       amplitude (third round, case 2), and AM-PM is open at 28.3 degrees at
+       amplitude (third round, case 2), and AM-PM is open at 26.9 degrees at
        tt (pa bench, extracted core).
    * - 3
      - Both trim rows read pa.trim_loss_db, which a separate trim bench would
@@ -89,11 +89,12 @@ First round
        are never on together. A one-cycle mix between units is accepted.
      - modechange (charge from VDD2 into VDD, runt pulses over a swept change
        phase, and pulses of a disabled unit)
-     - Met at tt and ff_hot. At ss_cold three runts and 9.61 fC, at ss_hot
-       one runt and no charge (modechange bench), still open. The skewed VDD
+     - No charge at any corner, and no runt at tt and ff_hot. At ss_cold and
+       ss_hot one runt each (modechange bench), still open. The skewed VDD
        path cut the charge from 32.4 fC but raised the runts from four and
-       seven, and the later pull-up turn-offs brought them down from seven
-       and twelve.
+       seven, the later pull-up turn-offs brought them down from seven and
+       twelve, and an earlier fall of the flip-flops' clock_bar removed the
+       last 9.61 fC at ss_cold.
    * - 7
      - A capacitive detector tap with no DC path either forward-biases the
        detector or detects nothing, so the procedure keeps code 0.
@@ -217,8 +218,8 @@ the pa bench at tt on the extracted core unless another run is named.
        full code.
      - pa prints inl_16_lsb (tt), inl_32_lsb, inl_63_lsb, inl_89_lsb and
        ratio_error_pct; project row review_inl_transistors
-     - Open on the pending list. The largest INL is 4.1 LSB at tt, 4.7 LSB
-       at ss_cold, 4.5 LSB at ss_hot and 1.0 LSB at ff_hot, each at code 89.
+     - Open on the pending list. The largest INL is 3.5 LSB at tt, 4.7 LSB
+       at ss_cold (code 63), 4.0 LSB at ss_hot and 0.7 LSB at ff_hot.
        The skewed VDD path took the slow corners from 14.6 and 9.1 LSB and
        the later pull-up turn-offs from 5.3 and 6.1 LSB. Three predrivers of
        the second round, two widths of the run nfet, three predrivers of the
@@ -235,9 +236,9 @@ the pa bench at tt on the extracted core unless another run is named.
        review_plate_shift
      - Open. The second predriver round closed it with ideal loads but lost
        VDD-mode efficiency. With the skewed VDD path and the later pull-up
-       turn-offs AM-PM is 28.3 degrees and the plate shift 46.0 ps (38.0 and
+       turn-offs AM-PM is 26.9 degrees and the plate shift 47.2 ps (38.0 and
        56.9 before the skewed path), because the plates still float for 22 to
-       47 ps at tt and the bank's inductive loop carries more current at the
+       45 ps at tt and the bank's inductive loop carries more current at the
        switching instants.
    * - 3
      - A pfet VDD2 pull-up and a low-threshold nfet VDD pull-up do not track
@@ -255,7 +256,7 @@ the pa bench at tt on the extracted core unless another run is named.
      - high
      - The VDD pull-up and the ground switch match within 0.4 ohm.
      - pa prints inl_32_lsb at every corner
-     - 0.76 LSB at code 32 at tt, -1.07 at ss_cold, -1.41 at ss_hot and 0.39
+     - 0.52 LSB at code 32 at tt, -1.31 at ss_cold, -1.30 at ss_hot and 0.19
        at ff_hot, open with case 1. The ground switch gives 6.1 ohm and
        the VDD pull-up 18.6 ohm at ss_cold (onres bench).
    * - 5
@@ -266,8 +267,8 @@ the pa bench at tt on the extracted core unless another run is named.
      - Met. The best code is 1 at ss_cold and ss_hot, 2 at tt and 4 at
        ff_hot, with the later pull-up turn-offs, ls 6.8 nH and cm 20 fF. Two
        shorter loops had moved ss_cold to code 1 but left ss_hot at 0
-       (scratch pa runs). Trim loss is at most 0.381 dB at every corner and
-       0.082 dB with three mismatch samples at tt.
+       (scratch pa runs). Trim loss is at most 0.378 dB at every corner and
+       0.080 dB with three mismatch samples at tt.
    * - 6
      - The run time does not close: about twelve ngspice processes a pa run
        and over 300 CPU-minutes in all.
@@ -286,10 +287,10 @@ the pa bench at tt on the extracted core unless another run is named.
      - medium
      - At least 6.5 dBm at the worst corner on the schematic.
      - pa.pout_dbm on the extracted core at every corner
-     - Met on the extracted core with 6.65 dBm at ss_hot, 6.70 at ss_cold,
-       8.55 at tt and 9.53 at ff_hot, which meets the 6.5 dBm aim. The
+     - Met on the extracted core with 6.61 dBm at ss_hot, 6.66 at ss_cold,
+       8.53 at tt and 9.52 at ff_hot, which meets the 6.5 dBm aim. The
        skewed VDD path had cost 0.5 dB at ss_hot, and the later pull-up
-       turn-offs with the longer loop gave back 1.05 dB there.
+       turn-offs with the longer loop gave back 1.0 dB there.
    * - 8
      - Total power is judged on the picked trim code only, and the best code
        at tt draws 40.49 mW.
@@ -297,4 +298,4 @@ the pa bench at tt on the extracted core unless another run is named.
      - Bound it on the best code too.
      - pa.ptotal_best_mw, row power_total_best_trim
      - Met. The best code at tt is 2, which the procedure picks, at
-       39.29 mW (pa bench, extracted core).
+       39.27 mW (pa bench, extracted core).

@@ -18,34 +18,34 @@ The series inductor (6.8 nH) and the L-match's shunt capacitor Cm (20 fF) on the
 
 ## Results
 
-The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with mismatch samples where the row asks, three for the trim loss and eight for the model's INL). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from `signoff run signoff/lynsa.toml`, run by `make signoff` at commit 25a79d3 on 2026-12-21. That run ended in SIGNOFF FAIL only because two rows that it met, power_total_best_trim and review_bank_peak, still stood on signoff/pending, which was then brought up to date. Every row that fails is on signoff/pending. The model's figures come from the model, whose parameters the model bench takes from the array on transistors at the same corner. The datasheet (doc/datasheet.md) gives every row at every corner, with plots.
+The table gives the worst figure over the corners that each row covers (tt, ss_cold, ss_hot and ff_hot, with mismatch samples where the row asks, three for the trim loss and eight for the model's INL). In every transistor run the core is simulated from its extracted layout (lynsa_core, drawn by layout/lynsa_core.tcl) and every other block from its schematic, which the Source column calls "schematic, extracted core". The figures come from `signoff run signoff/lynsa.toml`, run by `make signoff` at commit 0b17c23 on 2026-12-21. That run ended in SIGNOFF FAIL only because two rows that it met, staircase_monotonic and review_mode_shoot, still stood on signoff/pending, which was then brought up to date. Every row that fails is on signoff/pending. The model's figures come from the model, whose parameters the model bench takes from the array on transistors at the same corner. The datasheet (doc/datasheet.md) gives every row at every corner, with plots.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
-| Full-code output power (pout_full) | at least 5 dBm | 6.65 dBm | ss_hot | schematic, extracted core | met |
+| Full-code output power (pout_full) | at least 5 dBm | 6.61 dBm | ss_hot | schematic, extracted core | met |
 | Full-code drain efficiency (de_full) | at least 22% | 50.0% | ff_hot | schematic, extracted core | met |
-| Efficiency ratio at code 89, 2.6 to 2.9 dB below full code (de_ratio_3db) | at least 0.7 | 0.913 | ss_cold, ss_hot | schematic, extracted core | met |
-| Efficiency ratio at code 63, 5.9 to 6.6 dB below full code (de_ratio_6db) | at least 0.7 | 1.182 | ss_hot | schematic, extracted core | met |
-| AM-PM from 1/8 scale to full scale (ampm) | at most 10 deg | 28.3 deg | tt | schematic, extracted core | missed |
-| Trim loss (trim_loss) | at most 1 dB | 0.381 dB | ff_hot | schematic, extracted core | met |
-| Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.082 dB | tt | schematic, extracted core | met |
+| Efficiency ratio at code 89, 2.6 to 3.0 dB below full code (de_ratio_3db) | at least 0.7 | 0.899 | ss_cold | schematic, extracted core | met |
+| Efficiency ratio at code 63, 6.0 to 6.7 dB below full code (de_ratio_6db) | at least 0.7 | 1.173 | ss_hot | schematic, extracted core | met |
+| AM-PM from 1/8 scale to full scale (ampm) | at most 10 deg | 26.9 deg | tt | schematic, extracted core | missed |
+| Trim loss (trim_loss) | at most 1 dB | 0.378 dB | ff_hot | schematic, extracted core | met |
+| Trim loss with mismatch (trim_loss_mismatch) | at most 1 dB | 0.080 dB | tt | schematic, extracted core | met |
 | Total power at full code (power_total) | at most 40 mW | 39.3 mW | tt | schematic, extracted core | met |
 | Total power at full code on the best trim code (power_total_best_trim) | at most 40 mW | 39.3 mW | tt | schematic, extracted core | met |
-| Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 1 | ss_cold | schematic, extracted core | missed at ss_cold |
+| Staircase falls, codes 56 to 71 (staircase_monotonic) | 0 | 0 | every corner | schematic, extracted core | met |
 | Envelope order errors (chip_function) | 0 | 0 | tt | schematic, extracted core | met |
-| Amplitude INL over all codes with Cu mismatch (model_inl) | at most 1 LSB | 10.29 LSB | ss_cold | model, eight samples a corner | missed at every corner |
+| Amplitude INL over all codes with Cu mismatch (model_inl) | at most 1 LSB | 9.24 LSB | ss_cold | model, eight samples a corner | missed at every corner |
 | Model falls over all codes (model_monotonic) | 0 | 0 | every corner | model | met |
-| Model against transistors at full code (model_agreement) | at most 0.5 dB | 0.180 dB | ss_cold | model against schematic, extracted core | met |
-| Model against transistors at code 63 (model_agreement_63) | at most 0.5 dB | 0.173 dB | ss_hot | model against schematic, extracted core | met |
+| Model against transistors at full code (model_agreement) | at most 0.5 dB | 0.192 dB | ss_cold | model against schematic, extracted core | met |
+| Model against transistors at code 63 (model_agreement_63) | at most 0.5 dB | 0.172 dB | ss_hot | model against schematic, extracted core | met |
 | Decoder bench failures around the model, and unknown outputs after reset | 0 | 0 and 0 | | logic simulation | met |
 | Decoder flow: routing and antenna violations | 0 | 0 | | OpenROAD flow on sky130hd | met |
 | Decoder flow: worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.1200 and 0.1195 ns | | routed decoder with its parasitics | met |
-| Stretch: full-code power 10 dBm | at least 10 dBm | 6.65 dBm | ss_hot | schematic, extracted core | missed |
-| Stretch: efficiency ratios 0.85 at codes 89 and 63 | at least 0.85 | 0.913 and 1.182 | ss_cold and ss_hot | schematic, extracted core | met |
+| Stretch: full-code power 10 dBm | at least 10 dBm | 6.61 dBm | ss_hot | schematic, extracted core | missed |
+| Stretch: efficiency ratios 0.85 at codes 89 and 63 | at least 0.85 | 0.899 and 1.173 | ss_cold and ss_hot | schematic, extracted core | met |
 
-The model puts every code between the transistor points. Its INL peaks at codes 89 to 94 at every corner, at 5.3 LSB at tt, 10.3 at ss_cold, 8.1 at ss_hot and 2.2 at ff_hot (trim code 3), and eight Cu mismatch samples move it by 0.02 LSB at most, so the output stage's own nonlinearity sets it, as it sets the transistor INL below.
+The model puts every code between the transistor points. Its INL peaks at codes 92 to 95 at every corner, at 4.7 LSB at tt, 9.2 at ss_cold, 7.5 at ss_hot and 1.9 at ff_hot (trim code 3), and eight Cu mismatch samples move it by 0.02 LSB at most, so the output stage's own nonlinearity sets it, as it sets the transistor INL below.
 
-At tt the full code gives 8.55 dBm at 52.5% drain efficiency, and 9.53 dBm at 50.0% at ff_hot on the code that the procedure picks there. The tester's procedure picks trim code 2 at tt, which is also the best code, and the macro draws 39.29 mW in all, of which the driver rail takes 25.6 mW. Under the tank's current a plate falls as soon as its pull-up turns off, so each pull-up is turned off late, 22 ps (VDD2) and 38 ps (VDD) before the ground switch turns on at tt. That lifted the worst corner's output from 5.6 to 6.65 dBm and moved the power peak into the bank's range at the slow corners, and the longer loop (ls 6.8 nH) keeps total power at tt under 40 mW (doc/failures.md, later turn-offs with a longer loop). The array is not yet linear. Its largest amplitude INL against the line through full code is 4.1 LSB at tt, 4.7 LSB at ss_cold, 4.5 LSB at ss_hot and 1.0 LSB at ff_hot (pa bench, codes 16 to 89), each at code 89, where VDD and VDD2 cells run together, and a VDD2 cell delivers 7 to 8% more than twice a VDD cell at the slow corners. The predriver's VDD path is skewed so that the VDD plate's edges meet the VDD2 plate's within 2 ps at every corner (edges bench), which took the slow corners' INL from 15 and 9 LSB and AM-PM at tt from 38 degrees (doc/failures.md, skewed VDD path). The project's own rows for the design review's findings and the block benches are met except those on the pending list.
+At tt the full code gives 8.53 dBm at 52.4% drain efficiency, and 9.52 dBm at 50.0% at ff_hot on the code that the procedure picks there. The tester's procedure picks trim code 2 at tt, which is also the best code, and the macro draws 39.27 mW in all, of which the driver rail takes 25.7 mW. Under the tank's current a plate falls as soon as its pull-up turns off, so each pull-up is turned off late, 22 ps (VDD2) and 43 ps (VDD) before the ground switch turns on at tt. That lifted the worst corner's output from 5.6 to 6.6 dBm and moved the power peak into the bank's range at the slow corners, and the longer loop (ls 6.8 nH) keeps total power at tt under 40 mW (failure notes, Later turn-offs with a longer loop). The flip-flops' clock_bar falls early enough that a mode change no longer carries charge from VDD2 into VDD, and the staircase rises at every step at all four corners (failure notes, Masters' window at the slow corners). The array is not yet linear. Its largest amplitude INL against the line through full code is 3.5 LSB at tt, 4.7 LSB at ss_cold, 4.0 LSB at ss_hot and 0.7 LSB at ff_hot (pa bench, codes 16 to 89), with code 89 high and code 63 low at the slow corners, and a VDD2 cell delivers 7 to 8% more than twice a VDD cell there. The predriver's VDD path is skewed so that the VDD plate's edges meet the VDD2 plate's within 2.3 ps at every corner (edges bench), which took the slow corners' INL from 15 and 9 LSB and AM-PM at tt from 38 degrees (failure notes, Skewed VDD path). The project's own rows for the design review's findings and the block benches are met except those on the pending list.
 
 Open rows and their reasons are listed in signoff/pending.
 

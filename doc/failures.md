@@ -94,7 +94,24 @@ With the later turn-offs the modechange bench gives 3 runts and 9.61 fC at ss_co
 | 2.5/1.2 um | 0, 2, 2 | 6.34 and 7.74 fC |
 | 3/1.6 um | 0, 0, 2 | 1.30 and 7.52 fC |
 
-The wider inverter loads high_held_bar, so the slave's write slips further and its clocked keeper pulls a half-written bit back at CK's rise (3/1.6 um at ss_cold). The chain from HI to high_held takes more than CK's low phase at the slow corners, so the held bit lands inside a pulse whatever the inverter, and the rows stay open.
+The wider inverter loads high_held_bar, so the slave's write slips further and its clocked keeper pulls a half-written bit back at CK's rise (3/1.6 um at ss_cold). The chain from HI to high_held takes more than CK's low phase at the slow corners, so the held bit lands inside a pulse whatever the inverter. The next entry shortens the chain at its start instead.
+
+### Masters' window at the slow corners
+The masters write while CK is high and clock_bar is low. clock_bar falls through a 1 um nfet, 90 ps after CK rises at ss_cold and 97 ps at ss_hot (scratch modechange decks with the flip-flops' nodes saved), so the masters lose almost half of CK's high phase and a late HI reaches high_master only after CK falls. A 1.5 um nfet brings that fall to 68 and 73 ps. On its own it also starts mid_clock earlier and moves the VDD plate's rise, so mid_clock's clock_bar pfet was narrowed to hold the edges where they were. Runts and charge come from scratch copies of the modechange deck, offsets from the edges deck at the four corners and three crossings, all on the cells of commit 25a79d3.
+
+| clock_bar's nfet | mid_clock's clock_bar pfet | Runts at tt, ss_cold, ss_hot, ff_hot | Charge at ss_cold and ss_hot | Largest edge offset |
+|---|---|---|---|---|
+| 1 um | 4 um | 0, 3, 1, 0 | 9.61 and 0 fC | 2.8 ps |
+| 1.5 um | 4 um | 0, 2, 0, 0 | 0 and 0 fC | 8.8 ps (ss_hot) |
+| 2 um | 4 um | 0, 2, 0, 0 | 0 and 0 fC | 10.7 ps (ss_hot), VDD duty 56.3% at ss_cold |
+| 1.5 um | 3 um | not run | | 6.6 ps (ss_cold, supply 5% high) |
+| 1.5 um | 2.5 um (kept) | 0, 1, 1, 0 | 0 and 0 fC | 3.9 ps (ss_cold, supply 5% high) |
+| 2 um | 2.5 um | not run | | 6.8 ps (ss_cold, supply 5% high) |
+| 2 um | 2 um | 0, 1, 2, 0 | 0 and 0 fC | 2.5 ps |
+
+Other stages of the chain did not help. Master inverters of 2/1.2 um for HI moved high_master by 3 ps and left 3 and 2 runts at the slow corners, and with EN's master inverter widened too the charge at ss_cold rose to 15.6 fC and a disabled unit fired once at ss_hot. On top of the kept sizes, HI's slave clock nfet at 2 um gave 2 and 1 runts with 6.5 and 8.0 fC, and its data nfet at 3 um as well 3 and 1 runts with 10.0 and 5.9 fC.
+
+The sign-off run of commit 0b17c23 (schematic blocks, extracted core) confirms the kept sizes. The modechange bench counts 1 runt at ss_cold and 1 at ss_hot and no charge at any corner, so review_mode_shoot is met. The staircase rises at every step at all four corners, and the edges rows, total power (39.27 mW at tt) and the other met rows hold. At a change from VDD to VDD2 the first VDD2 pulse still falls short at the slow corners, with the held bit already settled, and review_mode_runts stays open.
 
 ### Edges bench paired different pulses
 At ss_cold the path from the clock to the plates approaches a carrier period, so the edges bench took the VDD plate's pulse from one cycle and the VDD2 plate's from the next, and its measure found no crossing (full sign-off run). The bench now takes the VDD plate's pulse that starts within half a period of the VDD2 plate's pulse, and prints figures at every corner (edges bench).
@@ -258,6 +275,8 @@ Part of the lost efficiency is a VDD2 overlap. run now also drives the request's
 
 ### Staircase falls where B0 and B1 leave VDD2
 With the skewed VDD path the staircase still falls twice at ss_cold and ss_hot, now from code 66 to 67 and from 70 to 71 (CI sign-off run of commit adee83a). There B0 and B1 on VDD2 hand over to a unary unit on VDD2, so a unary unit's VDD2 swing adds less per Cu than B0's and B1's. B0 and B1 drive a quarter and a half of a unary unit's gate load, so their edges are faster. We loaded their gate nets with dummy switch gates up to a unary unit's four cells (scratch copies of the staircase deck at both corners). The step from 66 to 67 shrank from -7.1 to -2.9 mV at ss_cold and from -5.7 to -0.8 mV at ss_hot, and the fall from 70 to 71 went at ss_hot only, so ss_hot fell once and ss_cold still twice. What is left is not gate load, and the dummies cost five cells of gate charge on VDRV, so they were not kept.
+
+The later pull-up turn-offs left one fall at ss_cold (0.26 mV from code 66 to 67, sign-off run of 25a79d3). In a scratch copy of the pa deck stepping from code 66 to 67 at ss_cold, U0's first VDD2 pulse reached only 0.68 V and B0 and B1 moved to VDD a cycle after U0 moved to VDD2, while separate runs of codes 66 and 67 rose by 4.7 mV once settled, so the fall was the mode change's transient inside the bench's window. With the masters' window opened (Masters' window at the slow corners) the staircase rises at every step at all four corners (sign-off run of 0b17c23).
 
 ### Plate centre with a pulse cut by the run's end
 With the plate centred 20 ps after a clock edge, the pa bench's window held one whole plate pulse for two clock edges, because the last pulse had no fall before the run ended, and the bench stopped. A window now accepts one pulse fewer than it has clock edges, and still fails on two pulses in one period or none.
