@@ -109,7 +109,7 @@ The masters write while CK is high and clock_bar is low. clock_bar falls through
 | 2 um | 2.5 um | not run | | 6.8 ps (ss_cold, supply 5% high) |
 | 2 um | 2 um | 0, 1, 2, 0 | 0 and 0 fC | 2.5 ps |
 
-Other stages of the chain did not help. Master inverters of 2/1.2 um for HI moved high_master by 3 ps and left 3 and 2 runts at the slow corners, and with EN's master inverter widened too the charge at ss_cold rose to 15.6 fC and a disabled unit fired once at ss_hot. On top of the kept sizes, HI's slave clock nfet at 2 um gave 2 and 1 runts with 6.5 and 8.0 fC, and its data nfet at 3 um as well 3 and 1 runts with 10.0 and 5.9 fC.
+Other stages of the chain did not help. Master inverters of 2/1.2 um for HI moved high_master by 3 ps and left 3 and 2 runts at the slow corners, and with EN's master inverter widened too the charge at ss_cold rose to 15.6 fC and a disabled unit fired once at ss_hot. On top of the kept sizes, HI's slave clock nfet at 2 um gave 2 and 1 runts with 6.5 and 8.0 fC, and its data nfet at 3 um as well 3 and 1 runts with 10.0 and 5.9 fC. The runt left at ss_cold is the first VDD2 pulse after a VDD period. GV's last pulse ends as CK rises, so high_allowed and high_blocked release GP's request about 100 ps after run_bar has fallen, and run_bar rises again before GP has fallen below 1.25 V. Wider high_allowed pfets (6 and 8 um, with high_blocked's nfet at 4 and 5 um) load high_held_bar and gave 2 and 5, and 1 and 5 runts at ss_cold and ss_hot.
 
 The sign-off run of commit 0b17c23 (schematic blocks, extracted core) confirms the kept sizes. The modechange bench counts 1 runt at ss_cold and 1 at ss_hot and no charge at any corner, so review_mode_shoot is met. The staircase rises at every step at all four corners, and the edges rows, total power (39.27 mW at tt) and the other met rows hold. At a change from VDD to VDD2 the first VDD2 pulse still falls short at the slow corners, with the held bit already settled, and review_mode_runts stays open.
 
