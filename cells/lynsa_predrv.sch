@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=clock_bar}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {1.5 um, clock_bar falls early enough that the masters write within CK's high phase at ss_cold} 200 45 0 0 0.15 0.15 {}
+T {1.5 um, clock_bar falls sooner after CK rises, which widens the masters' write window at the slow corners} 200 45 0 0 0.15 0.15 {}
 T {EN and HI flip-flops: capture on the falling edge, so the held bits change only while the plate} 0 20 0 0 0.25 0.25 {}
 T {is grounded. HI is held inverted, the only polarity the logic uses. The masters' input stages are} 0 40 0 0 0.25 0.25 {}
 T {1.5/1 um and their inverters 1/0.6 um, because each drives a slave's wide inputs within CK's high} 0 60 0 0 0.25 0.25 {}
@@ -464,7 +464,7 @@ C {devices/lab_pin.sym} 700 1330 0 0 {name=l281 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 700 1390 0 0 {name=l282 sig_type=std_logic lab=mid_drive_bar}
 C {devices/lab_pin.sym} 660 1360 0 0 {name=l283 sig_type=std_logic lab=mid_clock}
 C {devices/lab_pin.sym} 700 1360 0 0 {name=l284 sig_type=std_logic lab=VDRV}
-T {6 um, GV's request ends just ahead of GN's rise, so the VDD plate does not float under load} 680 1405 0 0 0.15 0.15 {}
+T {6 um, GV's request ends later and closer to GN's rise, so the VDD plate floats for less time under load} 680 1405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1360 0 0 {name=MMDP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1330 0 0 {name=l285 sig_type=std_logic lab=VDRV}
 C {devices/lab_pin.sym} 860 1390 0 0 {name=l286 sig_type=std_logic lab=mid_drive_bar}
