@@ -80,7 +80,7 @@ With the leaner predriver the chip bench at tt gave 12 order errors, and every c
 With the leaner predriver and its wider masters the modechange bench shows three runts and 16.5 fC from VDD2 into VDD at ss_cold, and two runts at ss_hot. The flip-flops' clock inverter lags CK by about 97 ps at ss_cold, so the slaves have only about 90 ps to write, and the first VDD2 pulse after EN rises is short. At the change that raises EN and lowers HI together, HI is taken a cycle late. This stays open.
 
 ### Mode changes with the skewed VDD path
-The skewed VDD path raised the runts from 4 and 7 to 7 and 12 at ss_cold and ss_hot (CI sign-off run of commit adee83a). Scratch copies of the modechange deck with three variants gave 6 and 6 runts and 19.7 fC at ss_cold with the flip-flops' clock inverter left at 2 um, where the edge offset grew to 8.3 ps, 8 and 17 runts and 26.3 fC with a separate 3.5/1.5 um inverter for mid_clock, and 7 and 13 runts and 25.5 fC with the refinement described under the skewed VDD path. The kept version gives 10.3 fC at ss_cold and none at ss_hot. Every gate added on CK slows the clock tree's output at the slow corners, and the slaves' window to write shrinks with it, which points at the tree's last stage. A stronger tree was not tried, because total power at tt is 39.6 mW against the specification's 40 mW.
+The skewed VDD path raised the runts from 4 and 7 to 7 and 12 at ss_cold and ss_hot (CI sign-off run of commit adee83a). Scratch copies of the modechange deck with three variants gave 6 and 6 runts and 19.7 fC at ss_cold with the flip-flops' clock inverter left at 2 um, where the edge offset grew to 8.3 ps, 8 and 17 runts and 26.3 fC with a separate 3.5/1.5 um inverter for mid_clock, and 7 and 13 runts and 25.5 fC with the refinement described under the skewed VDD path. The kept version gives 10.3 fC at ss_cold and none at ss_hot. Every gate added on CK slows the clock tree's output at the slow corners, and the slaves' window to write shrinks with it, which points at the tree's last stage. A stronger tree was not tried, because total power at tt was then 39.6 mW against the specification's 40 mW.
 
 ### Held-bit inverter at the slow corners
 With the later turn-offs the modechange bench gives 3 runts and 9.61 fC at ss_cold and 1 runt at ss_hot (sign-off run of 25a79d3). Scratch copies of the deck with the flip-flops' nodes saved show why. In both HI changes that gave runts at ss_cold, the new bit reached high_master about 30 ps after CK fell, the slave did not finish in that low phase, and it wrote high_held_bar about 110 ps into the next one. high_held then fell through its 0.8 um nfet 156 to 174 ps into CK's high phase, inside that cycle's pulse, and the runt is a VDD2 pulse that runs straight into a VDD pulse. A stronger held-bit inverter moved the misses instead of removing them.
