@@ -233,7 +233,7 @@ We kept the later turn-offs with ls 6.8 nH and cm 20 fF, where the best code at 
 | Driver's switched capacitance at tt | 3.33 pF | 3.30 pF |
 | VDD duty at ff devices, 70 C, supply 5% low (crossed corners) | 44.1% | 45.7% |
 
-At tt the pull-ups now turn off 22 ps (VDD2) and 38 ps (VDD) before GN turns on, and the VDD pull-up turns on 47 ps after GN turns off (scratch pa runs at full code and code 63, U14's gate nets). The cost is linearity at tt and in the model. The transistor INL at tt rose from 2.25 to 4.10 LSB at code 89, and the model's INL, which runs trim code 3 at every corner, rose to 10.29 LSB at ss_cold. At ff_hot the procedure picks code 1 where code 4 is best, 0.38 dB apart, inside the 1 dB that the trim row allows.
+With the cells of 25a79d3 the pull-ups at tt turn off 22 ps (VDD2) and 38 ps (VDD) before GN turns on, and the VDD pull-up turns on 47 ps after GN turns off (scratch pa runs at full code and code 63, U14's gate nets). The cost is linearity at tt and in the model. The transistor INL at tt rose from 2.25 to 4.10 LSB at code 89, and the model's INL, which runs trim code 3 at every corner, rose to 10.29 LSB at ss_cold. At ff_hot the procedure picks code 1 where code 4 is best, 0.38 dB apart, inside the 1 dB that the trim row allows.
 
 ## Linearity of the output stage
 
